@@ -1,0 +1,43 @@
+* codes: output network at forced codes 0 to 7, from a burst start at rest
+
+* SUPPLIES
+* The storage capacitor is a large bench capacitor behind its ESR, charged to {vdd}.
+Vstore store_ideal 0 {vdd}
+Rstore_esr store_ideal vstore 0.1
+Vrail rail18 0 {vdd18}
+Rrail rail18 vdd18 0.5
+
+* STIMULUS
+* rf_en and rf_in rise at 10 ns from rest, rf_in idling low before
+Vrf_en rf_en_src 0 pwl(0 0 10n 0 10.2n {vdd18})
+Rrf_en rf_en_src rf_en 1k
+Vrf_in rf_in_src 0 pulse(0 {vdd18} 10n 100p 100p 0.446n 1.0929n)
+Rrf_in rf_in_src rf_in 50
+Vref vref_src 0 {vref}
+Rref vref_src vref 1k
+Vclear clear 0 0
+
+* forced codes through the logic's own output cells, bit 2 turning on 1 ns after bits 0 and 1 turn off
+Vcode0 code0_src 0 pwl(0 0 80n 0 80.1n {vdd18} 120n {vdd18} 120.1n 0 160n 0 160.1n {vdd18} 200n {vdd18} 200.1n 0
++ 240n 0 240.1n {vdd18} 280n {vdd18} 280.1n 0 320n 0 320.1n {vdd18})
+Vcode1 code1_src 0 pwl(0 0 120n 0 120.1n {vdd18} 200n {vdd18} 200.1n 0 280n 0 280.1n {vdd18})
+Vcode2 code2_src 0 pwl(0 0 201n 0 201.1n {vdd18})
+Xcode0 code0_src vss vss vdd18 vdd18 code0 sky130_fd_sc_hd__buf_8
+Xcode1 code1_src vss vss vdd18 vdd18 code1 sky130_fd_sc_hd__buf_8
+Xcode2 code2_src vss vss vdd18 vdd18 code2 sky130_fd_sc_hd__buf_8
+Vvss vss 0 0
+
+* DUT
+Xpredriver rf_in rf_en gate vdd18 vss predriver
+Xstage gate drain vdd18 vss class_e_stage
+Xtransformer drain vstore sec vss transformer
+Xarray sec out code0 code1 code2 vdd18 vss tuning_array
+Xfilter out ant vss output_filter
+Xdetector ant vref clear det rep vdd18 vss peak_detector
+Rload ant vss 50
+
+.param vref=1.648
+.tran 25p 360n 0 25p
+
+.include $ROOT/benches/codes.measure
+.end

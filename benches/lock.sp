@@ -1,0 +1,55 @@
+* lock: whole circuit, three searches with a droop recharge, a restart and an idle trigger
+.include $ROOT/circuits/azutune.sp
+
+* SUPPLIES
+* The storage capacitor starts a droop below {vdd} (never under 2.0 V), then recharges to {vdd}
+* while the code is held, so the second search starts from a code above the target.
+.param vlow={max(2.0, vdd-0.3)}
+Vstore store_ideal 0 pwl(0 {vlow} 300n {vlow} 360n {vdd})
+Rstore_esr store_ideal vstore 0.1
+Vrail rail18 0 {vdd18}
+Rrail rail18 vdd18 0.5
+Vvss vss 0 0
+
+* CLOCK AND CONTROL
+* clk rises at every multiple of 20 ns; triggers are launched on falling edges
+Vclk clk_src 0 pulse(0 {vdd18} 0 200p 200p 9.8n 20n)
+Rclk clk_src clk 100
+Vrst rst_src 0 pwl(0 0 40n 0 40.2n {vdd18})
+Rrst rst_src rst_n 1k
+Vrf_en rf_en_src 0 pwl(0 0 20n 0 20.2n {vdd18} 1000n {vdd18} 1000.2n 0)
+Rrf_en rf_en_src rf_en 1k
+Vref vref_src 0 {vref}
+Rref vref_src vref 1k
+
+* rf_in idles low outside the burst
+Vrf_in rf_in_src 0 pulse(0 {vdd18} 20n 100p 100p 0.446n 1.0929n 893)
+Rrf_in rf_in_src rf_in 50
+
+* scheduled triggers: droop search, retrigger after recharge, a third search, and one while rf_en is low
+Vtrig trig_plan 0 pwl(0 0 110n 0 110.2n {vdd18} 130n {vdd18} 130.2n 0
++ 410n 0 410.2n {vdd18} 430n {vdd18} 430.2n 0
++ 630n 0 630.2n {vdd18} 650n {vdd18} 650.2n 0
++ 1050n 0 1050.2n {vdd18} 1070n {vdd18} 1070.2n 0)
+
+* The restart is launched about 2 ns after the comparator first reports reached in the third search,
+* which is the edge on which the counter would lock. A latch holds it to one shot.
+Bfire fire_drive 0 V = ((time > 645n && v(xdut.reached) > {vdd18/2} && v(xdut.search) > {vdd18/2}) || v(fire) > {vdd18/2}) ? {vdd18} : 0
+Rfire fire_drive fire 1k
+Cfire fire 0 1p
+Rfire_late fire fire_late 30k
+Cfire_late fire_late 0 1p
+Btrig trig_src 0 V = max(v(trig_plan), (v(fire) > {vdd18/2} && v(fire_late) < {vdd18/2}) ? {vdd18} : 0)
+Rtrig trig_src trigger 1k
+Ctrig trigger 0 100f
+
+* DUT AND LOAD
+Xdut rf_in rf_en ant vstore vdd18 vss clk trigger rst_n vref locked code0 code1 code2 azutune
+Rload ant vss 50
+Cload_locked locked vss 100f
+
+.param vref=1.648
+.tran 25p 1240n 0 25p
+
+.include $ROOT/benches/lock.measure
+.end

@@ -1,0 +1,17 @@
+* azutune
+.include $ROOT/circuits/power_control.sp
+
+.subckt azutune rf_in rf_en ant vstore vdd18 vss clk trigger rst_n vref locked code0 code1 code2
+
+* SIGNAL PATH
+Xpredriver rf_in rf_en gate vdd18 vss predriver
+Xstage gate drain vdd18 vss class_e_stage
+Xtransformer drain vstore sec vss transformer
+Xarray sec out code0 code1 code2 vdd18 vss tuning_array
+Xfilter out ant vss output_filter
+
+* POWER CONTROL LOOP
+Xdetector ant vref clear det rep vdd18 vss peak_detector
+Xcomparator det rep clk reached vdd18 vss comparator
+Xcontrol clk rst_n trigger reached rf_en code0 code1 code2 search locked clear vdd18 vss power_control
+.ends

@@ -1,0 +1,131 @@
+* peak_detector
+.subckt peak_detector ant vref clear det rep vdd18 vss
+
+* BIAS CURRENT
+XRbias vdd18 bias_gate vss sky130_fd_pr__res_xhigh_po_0p35 l=26      ; about 6 uA at 1.8 V
+XMbias bias_gate bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; mirror unit, long for matching
+XCbias bias_gate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; holds the mirror gate when the discharge switch kicks it
+Cwire_bias bias_gate vss 3f   ; about 60 um of route to the mirrors
+
+* REFERENCE LADDER
+* Each follower gate returns to its own tap through a resistor that carries no current, so only the
+* ladder ratio sets the trip. Taps are 18 and 12 of 20 units of 7 kohm, drawn as three resistors of
+* 2, 6 and 12 units, because each poly resistor instance costs as much simulation time as a MOS.
+XRladder_top    vref          gate_rep_bias vss sky130_fd_pr__res_xhigh_po_2p85 l=20    ; 2 units
+XRladder_middle gate_rep_bias gate_det_bias vss sky130_fd_pr__res_xhigh_po_2p85 l=60    ; 6 units
+XRladder_bottom gate_det_bias vss           vss sky130_fd_pr__res_xhigh_po_2p85 l=120   ; 12 units
+* The detector gate pulls charge from its tap whenever the port level changes,
+* because the follower's gate capacitance is nonlinear. Large tap capacitors
+* keep that shift near 2 mV while the ladder restores it.
+XCrep_bias gate_rep_bias vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XCdet_bias gate_det_bias vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* DETECTOR INPUT DIVIDER
+* Both halves are built from one 3x3 um unit so that the ratio holds at every
+* cap corner. The follower gate adds about 17 fF to the lower half, and that
+* part does not track the MIM corner, which sets most of the trip shift.
+XCin1 ant gate_det sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCin2 ant gate_det sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCin3 ant gate_det sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCin4 ant gate_det sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCin5 ant gate_det sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCin6 ant gate_det sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCin7 ant gate_det sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCin8 ant gate_det sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XClow1 gate_det vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XClow2 gate_det vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XClow3 gate_det vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XClow4 gate_det vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XClow5 gate_det vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XClow6 gate_det vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XClow7 gate_det vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XClow8 gate_det vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XClow9 gate_det vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XClow10 gate_det vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XRgate_det gate_det gate_det_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5   ; 10 kohm, about 20x the divider reactance
+Cwire_ant ant vss 2f            ; 30 um from the pad route to the divider
+Cwire_gate_det gate_det vss 1f  ; local, divider to follower
+
+* REPLICA INPUT DIVIDER
+* Same units as the detector divider, with the top returned to vss.
+XCrin1 vss gate_rep sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCrin2 vss gate_rep sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCrin3 vss gate_rep sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCrin4 vss gate_rep sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCrin5 vss gate_rep sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCrin6 vss gate_rep sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCrin7 vss gate_rep sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCrin8 vss gate_rep sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCrlow1 gate_rep vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCrlow2 gate_rep vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCrlow3 gate_rep vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCrlow4 gate_rep vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCrlow5 gate_rep vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCrlow6 gate_rep vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCrlow7 gate_rep vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCrlow8 gate_rep vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCrlow9 gate_rep vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCrlow10 gate_rep vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XRgate_rep gate_rep gate_rep_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5
+Cwire_gate_rep gate_rep vss 1f
+
+* FOLLOWERS
+* Wide and short so that the peak current stays near weak inversion. Each sits
+* in its own p-well in deep n-well with the body on its source, which lifts
+* det and rep by about 0.2 V into the comparator's fast range.
+XMfollow_det vdd18 gate_det peak peak sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; W*L = 4 um2
+XMfollow_rep vdd18 gate_rep peak_rep peak_rep sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* HOLD AND SINKS
+XChold peak vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10        ; 205 fF, sets ripple with the sink
+XChold_rep peak_rep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XMsink peak bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Ten units put the replica near the follower's peak current density. The
+* count slightly over-cancels the PTAT offset, which trims the slow_cold shift.
+XMsink_rep1 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsink_rep2 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsink_rep3 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsink_rep4 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsink_rep5 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsink_rep6 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsink_rep7 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsink_rep8 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsink_rep9 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsink_rep10 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cwire_peak peak vss 2f
+
+* RIPPLE FILTER
+XRfilter1 peak middle vss sky130_fd_pr__res_xhigh_po_0p35 l=5.1     ; 35 kohm
+XCmiddle middle vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XRfilter2 middle det vss sky130_fd_pr__res_xhigh_po_0p35 l=5.1
+XCdet det vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XRfilter1_rep peak_rep middle_rep vss sky130_fd_pr__res_xhigh_po_0p35 l=5.1
+XCmiddle_rep middle_rep vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XRfilter2_rep middle_rep rep vss sky130_fd_pr__res_xhigh_po_0p35 l=5.1
+XCrep rep vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Cwire_det det vss 3f   ; 50 um to the comparator
+Cwire_rep rep vss 3f
+
+* CLEAR ONE-SHOT
+* The delay uses a MOS gate capacitor, not a MIM, because its corner spread is
+* smaller and ss gives thicker oxide while the poly resistor reads high. The RC
+* node is read by a pfet-heavy inverter that trips near the top of the ramp, so
+* slow transistors also trip earlier.
+XRdelay clear delay vss sky130_fd_pr__res_xhigh_po_0p35 l=5.4                   ; 37 kohm
+XCdelay vss delay vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; about 200 fF
+XMlate_p late_n delay vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlate_n late_n delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMpulse_p1 pulse_n clear vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpulse_p2 pulse_n late_n vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpulse_n1 pulse_n clear pulse_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpulse_n2 pulse_stack late_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdrive_p discharge pulse_n vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdrive_n discharge pulse_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* DISCHARGE
+* One extra sink unit for the pulse. The hold node then follows a falling port
+* at about twice its normal rate and lands close to its new value.
+XMreset_switch peak discharge reset_tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMreset_sink reset_tail bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.ends peak_detector

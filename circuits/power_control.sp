@@ -1,0 +1,43 @@
+* power_control
+.subckt power_control clk rst_n trigger reached rf_en code0 code1 code2 search locked clear vdd18 vss
+
+* INPUTS
+* Only reached comes from an analog block, so only it sees a kit input cell. The other inputs are
+* pins, read by the bridge as they arrive.
+xireached reached vss vss vdd18 vdd18 reached_b sky130_fd_sc_hd__buf_2
+
+* One threshold, because a gap between in_low and in_high gives an unknown state, and an unknown
+* clk gives Icarus extra edges.
+aadc [clk rst_n trigger reached_b rf_en] [clk_d rst_n_d trigger_d reached_d rf_en_d] pc_adc
+.model pc_adc adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
+
+* LOGIC
+* inputs then outputs in declaration order, code most significant bit first
+apc [clk_d rst_n_d trigger_d reached_d rf_en_d] [code2_d code1_d code0_d search_d locked_d clear_d] pc_rtl
+.model pc_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/power_control.vvp"] delay=10p
+
+adac [code2_d code1_d code0_d search_d locked_d clear_d] [code2_v code1_v code0_v search_v locked_v clear_v] pc_dac
+.model pc_dac dac_bridge out_low=0 out_high=1.8 out_undef=0.9 input_load=1e-12 t_rise=50p t_fall=50p
+
+* CODE LINES
+* Each bit turns off at once and turns on about 0.7 ns later (and2 with a copy through two delay
+* cells), so a carry never passes through a higher code. The and2_4 drives the array's 20 kohm bias
+* network to within about 50 mV of the rail.
+xc0d1 code0_v  vss vss vdd18 vdd18 code0_d1 sky130_fd_sc_hd__dlygate4sd3_1
+xc0d2 code0_d1 vss vss vdd18 vdd18 code0_d2 sky130_fd_sc_hd__dlygate4sd3_1
+xc0g  code0_v code0_d2 vss vss vdd18 vdd18 code0 sky130_fd_sc_hd__and2_4
+
+xc1d1 code1_v  vss vss vdd18 vdd18 code1_d1 sky130_fd_sc_hd__dlygate4sd3_1
+xc1d2 code1_d1 vss vss vdd18 vdd18 code1_d2 sky130_fd_sc_hd__dlygate4sd3_1
+xc1g  code1_v code1_d2 vss vss vdd18 vdd18 code1 sky130_fd_sc_hd__and2_4
+
+xc2d1 code2_v  vss vss vdd18 vdd18 code2_d1 sky130_fd_sc_hd__dlygate4sd3_1
+xc2d2 code2_d1 vss vss vdd18 vdd18 code2_d2 sky130_fd_sc_hd__dlygate4sd3_1
+xc2g  code2_v code2_d2 vss vss vdd18 vdd18 code2 sky130_fd_sc_hd__and2_4
+
+* STATUS
+xosearch search_v vss vss vdd18 vdd18 search sky130_fd_sc_hd__buf_1
+xolocked locked_v vss vss vdd18 vdd18 locked sky130_fd_sc_hd__buf_2
+xoclear  clear_v  vss vss vdd18 vdd18 clear  sky130_fd_sc_hd__buf_1
+
+.ends power_control

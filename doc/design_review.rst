@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed twice before the first circuits were drawn. Each finding below was worked
+through by hand from the plan and the specification, and each now has a row or a run that would
+show it again. Rows named in the last column are rows of ``signoff/azutune.toml`` or of the locked
+limits that it includes.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 14 26 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The transformer, series array and 50 ohm load form a high-pass, so the drain sees 200 to
+       260 ohm at 2f0 and the port carries the second harmonic at -6 to -15 dBc. The class-C
+       detector then reads 0.8 to 5.6 dB high and moves between codes.
+     - breaks power and trip rows
+     - T low-pass between the array and the port. The first cut with a plain T still gave -9 to
+       -19 dBc, so its shunt arm is now a series trap resonant at 2f0.
+     - codes bench, rows ``harmonic2`` and ``harmonic3`` (at most -30 dBc, every code and corner)
+   * - 2
+     - A trip budget of 0.3 dB systematic and 0.2 dB sigma gives 29 of 30 samples within 0.5 dB
+       for only a few percent of seeds. The class-C follower also carries a PTAT offset that a
+       replica at DC current does not cancel.
+     - breaks ``trip_yield``
+     - Systematic shift at most 0.1 dB at slow_cold and 2.0 V, sigma at most 0.12 dB, replica at
+       the follower's peak current density, input pairs of at least 4 um^2.
+     - trip bench with 30 samples (``trip_yield``), rows ``trip_shift`` and ``trip_shift_slow_cold``
+   * - 3
+     - After a retrigger the detector must fall about 0.8 dB before the code-0 strobe. A fast
+       enough decay leaves too much ripple, a slow one leaves reached set at code 0. A
+       make-before-break carry also passes through code 7.
+     - breaks ``power_all``, ``locked_all``
+     - The hold node is discharged at each captured trigger, the decay is at most 2 mV/ns, and
+       code changes are break-before-make.
+     - lock bench (second search starts above the target), codes bench row ``carry_overshoot``
+   * - 4
+     - The primary's series resistance drops about 0.2 V at 2.0 V, and a 4:1 step-up leaves code 7
+       at 10.0 to 10.4 dBm.
+     - breaks ``power_all`` at 2.0 V
+     - Step-up of about 2.25 seen by the drain.
+     - codes bench rows ``top_code_power`` (slow_hot, 2.0 V) and ``bottom_code_power``
+       (fast_cold, 2.6 V)
+   * - 5
+     - With binary weights a 3 dB range and steps of at most 0.8 dB cannot both hold over the MIM
+       corners.
+     - breaks a plan budget
+     - The range is set by the corner endpoints of finding 4. The secondary's leakage inductance
+       sits in series with the array, which evens out the steps.
+     - codes bench rows ``step_size``, ``lock_step`` and ``monotonic``
+   * - 6
+     - Half of the shunt capacitance from the cascode's drain junction lifts the drain peak at 2.6 V
+       to 10.35 to 10.74 V.
+     - breaks ``drain_peak``
+     - MIM carries the shunt capacitance, junction areas are given on every device.
+     - codes bench at every corner and 2.6 V (``drain_peak``)
+   * - 7
+     - Nothing holds the switch off. rf_in parked high ramps the feed current to hundreds of mA
+       and the drain to tens of volts when the switch opens. A burst from rest also overshoots.
+     - destructive
+     - rf_en gates the predriver and rf_in idles low. The codes bench starts a burst from rest.
+     - codes bench burst start (``drain_peak``), lock bench starts with rf_en
+   * - 8
+     - The off array switches hold I·X_C, not 1.26·Q, which at code 0 is about 1.15 V a switch.
+     - minor
+     - The budget is stated as I·X_C at the highest power of each code at 2.6 V, fast and cold.
+     - codes bench rows ``array_device_voltage`` and ``array_switch_voltage``
+   * - 9
+     - The loss budget added to 1.6 dB, not 1.2 dB.
+     - minor
+     - Network loss restated as about 1.7 dB.
+     - none needed
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 14 26 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A retrigger from a lock well above the target (the capacitor recharged since) ends a 2 ns
+       detector reset while the port is still falling, so the detector reports reached at code 0
+       and the loop locks about 1.4 dB low.
+     - breaks ``power_all``
+     - The detector's reset lasts about 5.5 ns from the capture edge, past the port's settling,
+       and the detector charges from there to the strobe.
+     - lock bench: the first search runs 0.3 V below the supply (2.0 V at least), the store then
+       recharges with the code held, and the second search starts above the target
+   * - 2
+     - A trigger during a search restarts the counter but, with the reset taken from the rise of
+       search, does not reset the detector. A restart on the edge that would lock locks at code 0.
+     - breaks ``power_all``
+     - power_control raises ``clear`` for one clock on every captured trigger, and the detector's
+       reset starts from its rising edge.
+     - lock bench: a restart is launched on the strobe that first reports reached in the third
+       search, and the relock must choose the code of the second search (``locked``)
+   * - 3
+     - A search without RF runs to code 7 and reports a valid lock, and rf_en rising afterwards
+       transmits about 14.4 dBm.
+     - breaks ``power_all``
+     - rf_en enters power_control through a two-stage synchroniser. While it is low the code is
+       0, nothing is locked and triggers are ignored, so a lock belongs to one burst. The pin
+       table asks for rf_en high and RF settled before a trigger.
+     - lock bench: rf_en falls after the last lock and a trigger follows (row ``idle``)

@@ -1,0 +1,70 @@
+// Searches the tuning code upward from 0 on each trigger and holds the first code that reaches the target.
+`timescale 1ns/1ps
+
+module power_control (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       trigger,
+    input  logic       reached,
+    input  logic       rf_en,
+    output logic [2:0] code,
+    output logic       search,
+    output logic       locked,
+    output logic       clear
+);
+
+    logic       rf_meta, rf_sync;
+    logic       trigger_q;
+    logic [2:0] code_q;
+    logic       search_q, locked_q, clear_q;
+    logic       capture;
+
+    assign capture = trigger && !trigger_q;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            rf_meta   <= 1'b0;
+            rf_sync   <= 1'b0;
+            trigger_q <= 1'b0;
+        end else begin
+            rf_meta   <= rf_en;
+            rf_sync   <= rf_meta;
+            trigger_q <= trigger;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            code_q   <= 3'd0;
+            search_q <= 1'b0;
+            locked_q <= 1'b0;
+            clear_q  <= 1'b0;
+        end else if (!rf_sync) begin
+            code_q   <= 3'd0;
+            search_q <= 1'b0;
+            locked_q <= 1'b0;
+            clear_q  <= 1'b0;
+        end else if (capture) begin
+            code_q   <= 3'd0;
+            search_q <= 1'b1;
+            locked_q <= 1'b0;
+            clear_q  <= 1'b1;
+        end else begin
+            clear_q <= 1'b0;
+            if (search_q) begin
+                if (reached || code_q == 3'd7) begin
+                    search_q <= 1'b0;
+                    locked_q <= 1'b1;
+                end else begin
+                    code_q <= code_q + 3'd1;
+                end
+            end
+        end
+    end
+
+    assign code   = rf_sync ? code_q : 3'd0;
+    assign search = rf_sync & search_q;
+    assign locked = rf_sync & locked_q;
+    assign clear  = rf_sync & clear_q;
+
+endmodule

@@ -14,7 +14,7 @@ Rrf_en rf_en_src rf_en 1k
 Vrf_in rf_in_src 0 pulse(0 {vdd18} 10n 100p 100p 0.446n 1.0929n)
 Rrf_in rf_in_src rf_in 50
 Vref vref_src 0 {vref}
-Rref vref_src vref 1k
+Rref vref_src vref 100
 Vclear clear 0 0
 
 * forced codes through the logic's own output cells, bit 2 turning on 1 ns after bits 0 and 1 turn off
@@ -36,7 +36,7 @@ Xfilter out ant vss output_filter
 Xdetector ant vref clear det rep vdd18 vss peak_detector
 Rload ant vss 50
 
-.param vref=1.648
+.param vref=1.66
 .tran 25p 360n 0 25p
 
 .include $ROOT/benches/codes.measure

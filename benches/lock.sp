@@ -20,7 +20,7 @@ Rrst rst_src rst_n 1k
 Vrf_en rf_en_src 0 pwl(0 0 20n 0 20.2n {vdd18} 1000n {vdd18} 1000.2n 0)
 Rrf_en rf_en_src rf_en 1k
 Vref vref_src 0 {vref}
-Rref vref_src vref 1k
+Rref vref_src vref 100
 
 * rf_in idles low outside the burst
 Vrf_in rf_in_src 0 pulse(0 {vdd18} 20n 100p 100p 0.446n 1.0929n 893)
@@ -33,8 +33,9 @@ Vtrig trig_plan 0 pwl(0 0 110n 0 110.2n {vdd18} 130n {vdd18} 130.2n 0
 + 1050n 0 1050.2n {vdd18} 1070n {vdd18} 1070.2n 0)
 
 * The restart is launched about 2 ns after the comparator first reports reached in the third search,
-* which is the edge on which the counter would lock. A latch holds it to one shot.
-Bfire fire_drive 0 V = ((time > 645n && v(xdut.reached) > {vdd18/2} && v(xdut.search) > {vdd18/2}) || v(fire) > {vdd18/2}) ? {vdd18} : 0
+* which is the edge on which the counter would lock. Reports before 652 ns are from the second search
+* and are ignored. A latch holds it to one shot.
+Bfire fire_drive 0 V = ((time > 652n && v(xdut.reached) > {vdd18/2} && v(xdut.search) > {vdd18/2}) || v(fire) > {vdd18/2}) ? {vdd18} : 0
 Rfire fire_drive fire 1k
 Cfire fire 0 1p
 Rfire_late fire fire_late 30k
@@ -48,7 +49,7 @@ Xdut rf_in rf_en ant vstore vdd18 vss clk trigger rst_n vref locked code0 code1 
 Rload ant vss 50
 Cload_locked locked vss 100f
 
-.param vref=1.648
+.param vref=1.66
 .tran 25p 1240n 0 25p
 
 .include $ROOT/benches/lock.measure

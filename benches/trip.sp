@@ -16,7 +16,7 @@ Rrf_in rf_in_src rf_in 50
 Vclk clk_src 0 pulse(0 {vdd18} 0 200p 200p 9.8n 20n)
 Rclk clk_src clk 100
 Vref vref_src 0 {vref}
-Rref vref_src vref 1k
+Rref vref_src vref 100
 
 * The fixed code is the one whose power crosses the design trip near 2.0 V at tt. Code lines and
 * the detector reset are driven as the logic's output cells drive them.
@@ -41,7 +41,7 @@ Xlatch_load reached vss vss vdd18 vdd18 reached_buffered sky130_fd_sc_hd__buf_2
 Rload ant vss 50
 
 * nominal reference, untrimmed at every corner
-.param vref=1.648
+.param vref=1.66
 .tran 25p 560n 0 25p
 
 .include $ROOT/benches/trip.measure

@@ -9,16 +9,15 @@ Cwire_bias bias_gate vss 3f   ; about 60 um of route to the mirrors
 
 * REFERENCE LADDER
 * Each follower gate returns to its own tap through a resistor that carries no current, so only the
-* ladder ratio sets the trip. Taps are 18 and 12 of 20 units of 7 kohm, drawn as three resistors of
-* 2, 6 and 12 units, because each poly resistor instance costs as much simulation time as a MOS.
-XRladder_top    vref          gate_rep_bias vss sky130_fd_pr__res_xhigh_po_2p85 l=20    ; 2 units
-XRladder_middle gate_rep_bias gate_det_bias vss sky130_fd_pr__res_xhigh_po_2p85 l=60    ; 6 units
-XRladder_bottom gate_det_bias vss           vss sky130_fd_pr__res_xhigh_po_2p85 l=120   ; 12 units
-* The detector gate pulls charge from its tap whenever the port level changes,
-* because the follower's gate capacitance is nonlinear. Large tap capacitors
-* keep that shift near 2 mV while the ladder restores it.
-XCrep_bias gate_rep_bias vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-XCdet_bias gate_det_bias vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* ladder ratio sets the trip. Taps are 18 and 12 of 20 units of 0.7 kohm (about 120 uA from vref),
+* drawn as three resistors of 2, 6 and 12 units. The detector gate rectifies part of the port swing
+* into its tap, and a stiff ladder lets the tap recover within a nanosecond after a power step. A
+* 7 kohm ladder took about 100 ns, and a retrigger from a high code then read the target as reached.
+XRladder_top    vref          gate_rep_bias vss sky130_fd_pr__res_high_po_5p73 l=25     ; 2 units
+XRladder_middle gate_rep_bias gate_det_bias vss sky130_fd_pr__res_high_po_5p73 l=75     ; 6 units
+XRladder_bottom gate_det_bias vss           vss sky130_fd_pr__res_high_po_5p73 l=150    ; 12 units
+XCrep_bias gate_rep_bias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCdet_bias gate_det_bias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * DETECTOR INPUT DIVIDER
 * Both halves are built from one 3x3 um unit so that the ratio holds at every
@@ -123,9 +122,9 @@ XMdrive_p discharge pulse_n vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.
 XMdrive_n discharge pulse_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * DISCHARGE
-* One extra sink unit for the pulse. The hold node then follows a falling port
-* at about twice its normal rate and lands close to its new value.
-XMreset_switch peak discharge reset_tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMreset_sink reset_tail bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The pulse grounds the hold node. A retrigger can leave the port 3 dB below the level that the node
+* holds, and a limited sink left the node above the target at the code-0 strobe. Charging back from
+* ground can leave det low at that first strobe, which at worst locks one code higher.
+XMreset_switch peak discharge vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends peak_detector

@@ -1,12 +1,12 @@
 .subckt tuning_array sec out code0 code1 code2 vdd18 vss
 
 * UNIT CAPACITOR
-* The unit MIM and the fixed part are retuned here and nowhere else. A unit is 0.6 pF.
-* Each bit is two equal unit groups in series, one each side of its switch pair, so bit 0 is 0.3 pF.
-.param unit_w=17.17 unit_l=17.17 fixed_l=17.17
+* The unit MIM and the fixed part are retuned here and nowhere else. A unit is 0.32 pF.
+* Each bit is two equal unit groups in series, one each side of its switch pair, so bit 0 is 0.16 pF.
+.param unit_w=12.4 unit_l=12.4 fixed_l=12.4
 
 * FIXED PART
-* Four cells of the unit width, 2.4 pF with fixed_l equal to unit_l. Bottom plates (c1) go on sec.
+* Four cells of the unit width, 1.29 pF with fixed_l equal to unit_l. Bottom plates (c1) go on sec.
 XCF1 out sec sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={fixed_l}
 XCF2 out sec sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={fixed_l}
 XCF3 out sec sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={fixed_l}
@@ -14,18 +14,18 @@ XCF4 out sec sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={fixed_l}
 
 * BIAS DIVIDER
 * Switch drains and sources sit at vdd18/4, so a grounded gate gives -0.45 V when off and
-* vdd18 on the gate leaves 1.35 V on. The wells sit at 3/8 of vdd18 (0.68 V), which centres the
+* vdd18 on the gate leaves 1.35 V on. The wells sit at vdd18/3 (0.6 V), which centres the
 * RF swing of the well between the p-well and substrate junctions.
-XRD1 vdd18 well_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=25   $ 184k, 6 uA through the divider
-XRD2 well_bias drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=5 $ 37k
+XRD1 vdd18 well_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=27     $ 199k, 6 uA through the divider
+XRD2 well_bias drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=3.5 $ 26k
 XRD3 drain_bias vss vss sky130_fd_pr__res_xhigh_po_0p35 l=10    $ 74k
 
 * BIT 0
 XC0A1 bit0_upper sec sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
 XC0B1 bit0_lower out sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
-XM0U bit0_upper bit0_gate_upper bit0_middle bit0_body_upper sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 $ branch Q 34 at ss, 70 C
-XM0L bit0_lower bit0_gate_lower bit0_middle bit0_body_lower sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 $ same as XM0U
-XC0K bit0_upper bit0_middle sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF, evens the off voltage of the pair
+XM0U bit0_upper bit0_gate_upper bit0_middle bit0_body_upper sky130_fd_pr__nfet_01v8 w=108 l=0.15 nf=22 ad=15.66 as=16.44 pd=114.26 ps=119.99 $ branch Q 34 at ss, 70 C
+XM0L bit0_lower bit0_gate_lower bit0_middle bit0_body_lower sky130_fd_pr__nfet_01v8 w=108 l=0.15 nf=22 ad=15.66 as=16.44 pd=114.26 ps=119.99 $ same as XM0U
+XC0K bit0_upper bit0_middle sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ 27 fF, evens the off voltage of the pair
 XR0GU code0 bit0_gate_upper vss sky130_fd_pr__res_xhigh_po_0p35 l=18 $ 133k, four times bit 2
 XR0GL code0 bit0_gate_lower vss sky130_fd_pr__res_xhigh_po_0p35 l=18 $ 133k
 XR0DU bit0_upper drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=40  $ 295k, fixed bias so sized for leak alone
@@ -36,18 +36,15 @@ XR0BL bit0_body_lower vss vss sky130_fd_pr__res_xhigh_po_0p35 l=60 $ 442k
 XR0W bit0_well well_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=60  $ 442k, fixed bias
 XC0W vss bit0_well sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF, see the note on well swing
 XC0D vss code0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11         $ 0.25 pF, keeps gate RF off the buffer
-XD0PU bit0_body_upper bit0_well sky130_fd_pr__model__parasitic__diode_pw2dn area=238 perim=62  $ 14 x 17 um p-well
-XD0PL bit0_body_lower bit0_well sky130_fd_pr__model__parasitic__diode_pw2dn area=238 perim=62  $ 14 x 17 um p-well
-XD0N vss bit0_well sky130_fd_pr__model__parasitic__diode_ps2dn area=840 perim=124 $ 20 x 42 um deep n-well
 
 * BIT 1
 XC1A1 bit1_upper sec sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
 XC1A2 bit1_upper sec sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
 XC1B1 bit1_lower out sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
 XC1B2 bit1_lower out sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
-XM1U bit1_upper bit1_gate_upper bit1_middle bit1_body_upper sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.8 $ twice bit 0
-XM1L bit1_lower bit1_gate_lower bit1_middle bit1_body_lower sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.8 $ same as XM1U
-XC1K bit1_upper bit1_middle sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 76 fF
+XM1U bit1_upper bit1_gate_upper bit1_middle bit1_body_upper sky130_fd_pr__nfet_01v8 w=216 l=0.15 nf=43 ad=31.32 as=32.1 pd=228.53 ps=234.25 $ twice bit 0
+XM1L bit1_lower bit1_gate_lower bit1_middle bit1_body_lower sky130_fd_pr__nfet_01v8 w=216 l=0.15 nf=43 ad=31.32 as=32.1 pd=228.53 ps=234.25 $ same as XM1U
+XC1K bit1_upper bit1_middle sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4 $ 41 fF
 XR1GU code1 bit1_gate_upper vss sky130_fd_pr__res_xhigh_po_0p35 l=9 $ 66k
 XR1GL code1 bit1_gate_lower vss sky130_fd_pr__res_xhigh_po_0p35 l=9 $ 66k
 XR1DU bit1_upper drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=40
@@ -58,9 +55,6 @@ XR1BL bit1_body_lower vss vss sky130_fd_pr__res_xhigh_po_0p35 l=60
 XR1W bit1_well well_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=60
 XC1W vss bit1_well sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4 $ 86 fF
 XC1D vss code1 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7   $ 0.5 pF
-XD1PU bit1_body_upper bit1_well sky130_fd_pr__model__parasitic__diode_pw2dn area=408 perim=82  $ 24 x 17 um p-well
-XD1PL bit1_body_lower bit1_well sky130_fd_pr__model__parasitic__diode_pw2dn area=408 perim=82  $ 24 x 17 um p-well
-XD1N vss bit1_well sky130_fd_pr__model__parasitic__diode_ps2dn area=1260 perim=144 $ 30 x 42 um deep n-well
 
 * BIT 2
 XC2A1 bit2_upper sec sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
@@ -71,9 +65,9 @@ XC2B1 bit2_lower out sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
 XC2B2 bit2_lower out sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
 XC2B3 bit2_lower out sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
 XC2B4 bit2_lower out sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
-XM2U bit2_upper bit2_gate_upper bit2_middle bit2_body_upper sky130_fd_pr__nfet_01v8 w=800 l=0.15 nf=160 ad=116 as=117.4 pd=846.4 ps=857 $ four times bit 0
-XM2L bit2_lower bit2_gate_lower bit2_middle bit2_body_lower sky130_fd_pr__nfet_01v8 w=800 l=0.15 nf=160 ad=116 as=117.4 pd=846.4 ps=857 $ same as XM2U
-XC2K bit2_upper bit2_middle sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 fF
+XM2U bit2_upper bit2_gate_upper bit2_middle bit2_body_upper sky130_fd_pr__nfet_01v8 w=432 l=0.15 nf=86 ad=62.64 as=63.4 pd=457.06 ps=462.78 $ four times bit 0
+XM2L bit2_lower bit2_gate_lower bit2_middle bit2_body_lower sky130_fd_pr__nfet_01v8 w=432 l=0.15 nf=86 ad=62.64 as=63.4 pd=457.06 ps=462.78 $ same as XM2U
+XC2K bit2_upper bit2_middle sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25 $ 81 fF
 XR2GU code2 bit2_gate_upper vss sky130_fd_pr__res_xhigh_po_0p35 l=4.5 $ 33k, sets the leak and settling trade
 XR2GL code2 bit2_gate_lower vss sky130_fd_pr__res_xhigh_po_0p35 l=4.5 $ 33k
 XR2DU bit2_upper drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=40
@@ -84,9 +78,6 @@ XR2BL bit2_body_lower vss vss sky130_fd_pr__res_xhigh_po_0p35 l=60
 XR2W bit2_well well_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=60
 XC2W vss bit2_well sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 fF
 XC2D vss code2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2   $ 1 pF
-XD2PU bit2_body_upper bit2_well sky130_fd_pr__model__parasitic__diode_pw2dn area=750 perim=122 $ 44 x 17 um p-well
-XD2PL bit2_body_lower bit2_well sky130_fd_pr__model__parasitic__diode_pw2dn area=750 perim=122 $ 44 x 17 um p-well
-XD2N vss bit2_well sky130_fd_pr__model__parasitic__diode_ps2dn area=2100 perim=184 $ 50 x 42 um deep n-well
 
 * NOTES
 * Each switch has its own p-well inside the pair's deep n-well, so a body rides at the midpoint
@@ -94,8 +85,9 @@ XD2N vss bit2_well sky130_fd_pr__model__parasitic__diode_ps2dn area=2100 perim=1
 * The middle node of an off pair loses current to the substrate through the wells, which would
 * leave the upper switch holding most of the pair voltage. XCnK puts that current back.
 * XCnW pulls the well swing to about half of the body swing, so neither well junction passes 1.8 V.
-* In ngspice 45 the kit's deep n-well diodes stop a transient with a perimeter given (timestep
-* too small at a body or well node) and crawl without one (their 0.9 nohm series resistance).
+* The p-well to deep n-well and deep n-well to substrate diodes are not instanced. With the kit's
+* models ngspice stopped at the burst start (timestep too small at the body nodes), because their
+* series resistance scales to about 1e-12 ohm. Their voltages are still read on the well nodes.
 
 * WIRE LOADS
 * sec and out carry the MIM bottom plates (11 and 7 units, metal3 area and fringe) and 100 um of metal4.

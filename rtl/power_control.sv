@@ -1,5 +1,7 @@
 // Searches the tuning code upward from 0 on each trigger and holds the first code that reaches the target.
-`timescale 1ns/1ps
+// A 100 ps precision, because the co-simulation shim flags a time reversal whenever ngspice
+// rejects a step of more than one tick after Icarus has advanced, and such steps are a few ps.
+`timescale 1ns/100ps
 
 module power_control (
     input  logic       clk,

@@ -1,5 +1,5 @@
 * Synthetic lock-bench waveforms with a known answer. Three locks at 7, 6.5 and 7.5 clocks after
-* their triggers (the third after a restart at 700 ns), codes 5, 3 and {code3}, amplitude for 11, 12 and
+* their triggers (the third after a restart at 700 ns, then {idle_lock} while rf_en is low), codes 5, 3 and {code3}, amplitude for 11, 12 and
 * 10 dBm in the three windows, 40 mA from a 2.3 V store and 5 mA from a 1.8 V rail.
 Vstore vstore 0 2.3
 Rstore vstore 0 57.5
@@ -9,7 +9,7 @@ Rrail vdd18 0 360
 Vtrigger trigger 0 pwl(0 0 110n 0 110.2n 1.8 130n 1.8 130.2n 0 410n 0 410.2n 1.8 430n 1.8 430.2n 0
 + 630n 0 630.2n 1.8 650n 1.8 650.2n 0 700n 0 700.2n 1.8 720n 1.8 720.2n 0 1050n 0 1050.2n 1.8 1070n 1.8 1070.2n 0)
 Vlocked locked 0 pwl(0 0 250n 0 250.2n 1.8 420n 1.8 420.2n 0 540n 0 540.2n {1.8*second_lock}
-+ 640n {1.8*second_lock} 640.2n 0 850n 0 850.2n 1.8 1040n 1.8 1040.2n 0)
++ 640n {1.8*second_lock} 640.2n 0 850n 0 850.2n 1.8 1040n 1.8 1040.2n 0 1100n 0 1100.2n {1.8*idle_lock})
 Vcode0 code0 0 pwl(0 0 250n 0 250.2n 1.8 420n 1.8 420.2n 0 540n 0 540.2n 1.8 640n 1.8 640.2n 0
 + 850n 0 850.2n {1.8*(code3-2*floor(code3/2))} 1040n {1.8*(code3-2*floor(code3/2))} 1040.2n 0)
 Vcode1 code1 0 pwl(0 0 540n 0 540.2n 1.8 640n 1.8 640.2n 0

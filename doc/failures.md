@@ -15,3 +15,17 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **"could not find a valid modelname" for the cascode.** The thick-oxide model bins stop at 1000 um of total width. Fix: four 300 um instances.
 - **Comparisons in ngspice control expressions were taken as file redirections.** `>` and `<` in a `let` redirect output. Fix: the measure files use `gt`, `lt`, `ge`, `le` and `ne`.
 - **The trip measure missed the comparator's first report.** It looked for reached rising after 100 ns, while the detector reaches the target within about 50 ns. Fix: the search starts at the second strobe (11 ns).
+
+## Power control loop
+
+- **A retrigger after the store recharged locked at code 0, 1.5 dB low.** Two causes in the detector. Its gate taps sat on a 7 kohm-unit ladder with 3.3 pF tap capacitors, and the detector gate rectifies part of the port swing into its tap, so after a 3 dB drop the tap took about 100 ns to recover. The reset only doubled the hold node's sink, which did not bring the node under the new level before the code-0 strobe. Fix: a 0.7 kohm-unit ladder with 0.2 pF tap capacitors, and a reset that grounds the hold node for the one-shot's 5.6 ns.
+- **A larger ripple filter to swamp comparator kickback slowed every upward step.** The comparator kicks det and rep by about 0.2 V at each precharge. Filter capacitors of 1 pF cut the kick to 20 mV but put 1.25 pF behind the follower, which then took over 40 ns to follow a one-code step. Fix: the original 35 kohm and 18 fF sections were kept, and the kick is common to det and rep.
+- **The restart case did not fire.** The bench launched the restart on the first report of reached during the third search, but the report latched from the second search's hold was still high for 10 ns after the capture, so the restart merged with the scheduled trigger. Fix: reports before the first strobe of the third search are ignored.
+
+## Simulation and tools
+
+- **d_cosim could not find the RTL build from a listed cell.** The sign-off tool replaces `$ROOT` in benches and the files they include, not in a listed cell's netlist, and ngspice lowercased the path. Fix: power_control is included by the top level and not listed as a cell.
+- **Time reversal errors from the co-simulation shim.** ngspice rejected steps a few ps back after Icarus had advanced at 1 ps precision, and each rejection printed an error that voids the run. Fix: the RTL's precision is 100 ps, larger than any rejected step seen.
+- **The idle check read 0.8 V on a pin held at 0 V.** The figure `locked` is assigned in the measure, which replaced the node vector of the same name. Fix: the idle check runs before the figure is assigned, and reads each pin's margin below the rail, because a level of exactly 0 V is also what ngspice gives for a window outside the run.
+- **The kit's deep n-well diodes stop the array transient.** With the parasitic pw2dn and ps2dn models on the array's bodies and wells, ngspice stopped at the burst start with a timestep too small at a body node. Not fixed: the diodes are left out and listed as pending.
+- **Whole-circuit runs took over 15 minutes.** The wrapper's standard cells (230 transistors) and the detector's twenty ladder resistors dominated each Newton iteration. Fix: input cells only where an analog block drives the logic, two delay cells and an and2_4 per code line, the ladder drawn as three resistors, and a relative tolerance of 3e-3 (0.01 dB on port power).

@@ -36,7 +36,7 @@ Xfilter out ant vss output_filter
 Xdetector ant vref clear det rep vdd18 vss peak_detector
 Rload ant vss 50
 
-.param vref=1.66
+.param vref=1.64
 .tran 25p 360n 0 25p
 
 .include $ROOT/benches/codes.measure

@@ -49,7 +49,7 @@ Xdut rf_in rf_en ant vstore vdd18 vss clk trigger rst_n vref locked code0 code1 
 Rload ant vss 50
 Cload_locked locked vss 100f
 
-.param vref=1.66
+.param vref=1.64
 .tran 25p 1240n 0 25p
 
 .include $ROOT/benches/lock.measure

@@ -41,7 +41,7 @@ Xlatch_load reached vss vss vdd18 vdd18 reached_buffered sky130_fd_sc_hd__buf_2
 Rload ant vss 50
 
 * nominal reference, untrimmed at every corner
-.param vref=1.66
+.param vref=1.64
 .tran 25p 560n 0 25p
 
 .include $ROOT/benches/trip.measure

@@ -1,12 +1,12 @@
 .subckt tuning_array sec out code0 code1 code2 vdd18 vss
 
 * UNIT CAPACITOR
-* The unit MIM and the fixed part are retuned here and nowhere else. A unit is 0.32 pF.
-* Each bit is two equal unit groups in series, one each side of its switch pair, so bit 0 is 0.16 pF.
-.param unit_w=12.4 unit_l=12.4 fixed_l=12.4
+* The unit MIM and the fixed part are retuned here and nowhere else. A unit is 0.30 pF.
+* Each bit is two equal unit groups in series, one each side of its switch pair, so bit 0 is 0.15 pF.
+.param unit_w=12.1 unit_l=12.1 fixed_l=12.7
 
 * FIXED PART
-* Four cells of the unit width, 1.29 pF with fixed_l equal to unit_l. Bottom plates (c1) go on sec.
+* Four cells of the unit width and fixed_l, 1.29 pF. Bottom plates (c1) go on sec.
 XCF1 out sec sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={fixed_l}
 XCF2 out sec sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={fixed_l}
 XCF3 out sec sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={fixed_l}

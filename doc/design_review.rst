@@ -96,8 +96,9 @@ Second review
        detector reset while the port is still falling, so the detector reports reached at code 0
        and the loop locks about 1.4 dB low.
      - breaks ``power_all``
-     - The detector's reset lasts about 5.5 ns from the capture edge, past the port's settling,
-       and the detector charges from there to the strobe.
+     - The detector's one-shot grounds its hold node for about 5.6 ns from the capture edge, past
+       the port's settling, and its gate taps sit on a stiff ladder that recovers within a
+       nanosecond of a power step.
      - lock bench: the first search runs 0.3 V below the supply (2.0 V at least), the store then
        recharges with the code held, and the second search starts above the target
    * - 2

@@ -35,7 +35,7 @@ RESULTS_TABLE
 | clk | input | 50 MHz control clock |
 | trigger | input | starts a power search on its rising edge; synchronous to clk, launched on a falling edge |
 | rst_n | input | asynchronous reset, active low |
-| vref | input | target reference, 1.66 V for 11.65 dBm; loads the pin with about 14 kohm |
+| vref | input | target reference, 1.64 V nominal; loads the pin with about 14 kohm |
 | locked | output | the search has ended and the code is held |
 | code[2:0] | output | array code, for observation |
 
@@ -56,8 +56,20 @@ comes at most 8.5 clocks after the trigger.
 The stage is a parallel-circuit class-E. A 600 um thin-oxide switch sits under a 1200 um thick-oxide
 cascode whose gate is on vdd18. The transformer's 15 nH primary is the feed, and its coupling of 0.7
 leaves about 7 nH of leakage in series with the array, which evens out the array's steps. The array
-has a fixed 1.29 pF and bits of 0.16, 0.32 and 0.64 pF, each a stacked pair of switches in its own deep
+has a fixed 1.29 pF and bits of 0.15, 0.30 and 0.60 pF, each a stacked pair of switches in its own deep
 n-well. The T low-pass after the array has a second-harmonic trap in its shunt arm.
+
+## Departures from the plan
+
+- The feed is 15 nH and the shunt MIM 0.5 pF, not 34 nH and 0.45 pF, because the series array
+  reflects a shunt capacitance of about Q·G that the plan's network did not count.
+- The detector's hold node decays at 11 to 23 mV/ns, not at most 2 mV/ns. A 2 mV/ns follower could
+  not settle within a clock, so a faster hold node with a two-section ripple filter is used. The
+  ripple at det is 0.06 dB at tt and 0.11 dB at fast_cold.
+- The detector's reset is a 5.6 ns one-shot from `clear`, which power_control raises on every
+  captured trigger, not a 2 ns pulse from the rise of search.
+- rf_en enters power_control, which holds code 0 and ignores triggers while it is low.
+- The array settles in 19 to 61 ns after a code edge, not 3 ns (listed in `signoff/pending`).
 
 ## Use
 

@@ -20,6 +20,7 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 
 - **A retrigger after the store recharged locked at code 0, 1.5 dB low.** Two causes in the detector. Its gate taps sat on a 7 kohm-unit ladder with 3.3 pF tap capacitors, and the detector gate rectifies part of the port swing into its tap, so after a 3 dB drop the tap took about 100 ns to recover. The reset only doubled the hold node's sink, which did not bring the node under the new level before the code-0 strobe. Fix: a 0.7 kohm-unit ladder with 0.2 pF tap capacitors, and a reset that grounds the hold node for the one-shot's 5.6 ns.
 - **A larger ripple filter to swamp comparator kickback slowed every upward step.** The comparator kicks det and rep by about 0.2 V at each precharge. Filter capacitors of 1 pF cut the kick to 20 mV but put 1.25 pF behind the follower, which then took over 40 ns to follow a one-code step. Fix: the original 35 kohm and 18 fF sections were kept, and the kick is common to det and rep.
+- **The loop locks higher than the slow-ramp trip.** At 2.3 V and tt the loop passed codes whose settled power is 0.3 to 0.6 dB above the trip that the trip bench measures with a slow ramp. Two parts were found. The array's gate resistors (133, 66 and 33 kohm) settle the array in 19 to 61 ns, not in the 3 ns of the loop budget, so at the strobe the port has not reached the new code's power. The detector also reads low for a few strobes after its reset grounds the hold node. Gate resistors of 13, 6.6 and 3 kohm were tried and withdrawn, because the off gates no longer follow the RF: an off pair then held 2.5 V (3.7 V at ff) with 2.6 to 3.4 V gate to drain, and the array lost 0.3 to 0.7 dB in its bias resistors. Lowering vref by 0.05 V did not move the lock to code 3, so vref stays at 1.64 V, set by the trip bench. Not fixed: both the settling and the detector's dynamic error are listed as pending.
 - **The restart case did not fire.** The bench launched the restart on the first report of reached during the third search, but the report latched from the second search's hold was still high for 10 ns after the capture, so the restart merged with the scheduled trigger. Fix: reports before the first strobe of the third search are ignored.
 
 ## Simulation and tools

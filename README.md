@@ -20,7 +20,37 @@ and III.
 
 ## Results
 
-RESULTS_TABLE
+The figures come from the one clean-clone run of `.ci/run` on commit 3e914ed (2026-12-20), on the
+schematic with junction areas and estimated wire loads. No layout is drawn or extracted yet. The
+first cut does not yet hold the locked power at the typical corner: the loop judges a code before the
+array has settled, and at 2.3 V it locks one or two codes above the target. Every missed or
+unmeasured row is listed with its reason in `signoff/pending`.
+
+| Row | Limit | Result | Where | Status |
+|---|---|---|---|---|
+| locked power at 2.3 V, tt | 11.5 to 12.5 dBm | 12.42 and 12.77 dBm | tt, 2.3 V | missed |
+| locked power at 2.0, 2.3, 2.6 V | 11 to 13 dBm | 11.94 to 13.06 dBm | all but fast_cold | missed; fast_cold lock runs stop at their initial timepoint |
+| lock time | at most 9 clocks | at most 8.5 clocks | all but fast_cold | fast_cold not measured |
+| locks, holds, relocks at 2.3 V, tt | 1 | 0 | tt, 2.3 V | missed (relock one code away) |
+| drain efficiency at 2.3 V, tt | at least 25 % | 47.1 % | tt, 2.3 V | met |
+| supply power, both rails, 2.3 V, tt | at most 100 mW | 43.8 mW | tt, 2.3 V | met |
+| drain efficiency, every corner (stretch) | at least 30 % | 39.5 % at slow_hot | all but fast_cold | fast_cold not measured |
+| cascode drain peak at 2.6 V | at most 10.5 V | 9.88 V | fast_cold | met |
+| trip yield at slow_cold, 30 samples | at least 0.96 | 0 | slow_cold | missed (ramp never crosses the trip) |
+| second and third harmonic at the port | at most -30 dBc | -34.0 and -37.2 dBc | every corner | met |
+| largest step between codes | at most 0.75 dB | 0.752 dB | slow_cold, 2.0 V | missed |
+| smallest step between codes | at least 0 dB | -0.11 dB | slow_cold, 2.0 V | missed |
+| step into the locking code at 2.3 V | at most 0.6 dB | 0.52 dB | slow_hot | met |
+| code 7 at slow_hot, 2.0 V | at least 11.95 dBm | 11.82 dBm | slow_hot | missed |
+| code 0 at fast_cold, 2.6 V | at most 11.65 dBm | 11.37 dBm | fast_cold | met |
+| overshoot across the 3 to 4 carry | at most 0.1 dB | 0 dB | every corner | met |
+| array device and junction voltage | at most 1.8 V | 3.63 V | fast_cold, 2.6 V | missed |
+| off array switch voltage | at most 1.2 V | 1.94 V | slow_cold, 2.6 V | missed |
+| trip shift, no mismatch | -0.3 to 0.3 dB | -0.16 (tt), -0.39 (slow_hot), +0.18 (fast_cold) | slow_cold not crossed | missed |
+| idle with rf_en low | 1 | 1 | all but fast_cold | fast_cold not measured |
+
+The envelope model, the logic's testbench and flow, the planted faults and the drawn core are not
+built yet.
 
 ## Pins
 

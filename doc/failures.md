@@ -25,6 +25,9 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 
 ## Simulation and tools
 
+- **The lock bench stops at its initial timepoint at fast_cold.** All three fast_cold runs end with a timestep too small at the first point. The codes and trip benches at fast_cold and the lock bench at the other corners run. Removing the bench's restart latch did not help, nor did the default tolerance or trapezoidal integration. Not fixed yet.
+- **The trip bench never crosses the trip at slow_cold.** At code 6 the port stays above the target over the whole vstore ramp (2.15 to 1.85 V), so every sample prints 99. Not fixed yet: the fixed code or the ramp must move.
+
 - **d_cosim could not find the RTL build from a listed cell.** The sign-off tool replaces `$ROOT` in benches and the files they include, not in a listed cell's netlist, and ngspice lowercased the path. Fix: power_control is included by the top level and not listed as a cell.
 - **Time reversal errors from the co-simulation shim.** ngspice rejected steps a few ps back after Icarus had advanced at 1 ps precision, and each rejection printed an error that voids the run. Fix: the RTL's precision is 100 ps, larger than any rejected step seen.
 - **The idle check read 0.8 V on a pin held at 0 V.** The figure `locked` is assigned in the measure, which replaced the node vector of the same name. Fix: the idle check runs before the figure is assigned, and reads each pin's margin below the rail, because a level of exactly 0 V is also what ngspice gives for a window outside the run.

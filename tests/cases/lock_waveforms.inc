@@ -1,6 +1,8 @@
 * Synthetic lock-bench waveforms with a known answer. Three locks at 7, 6.5 and 7.5 clocks after
-* their triggers (the third after a restart at 700 ns, then {idle_lock} while rf_en is low), codes 5, 3 and {code3}, amplitude for 11, 12 and
-* 10 dBm in the three windows, 40 mA from a 2.3 V store and 5 mA from a 1.8 V rail.
+* their triggers (the third after a restart at 700 ns), codes 5, 3 and {code3}, amplitudes for 11,
+* 12 and 10 dBm in the three windows, 40 mA from a 2.3 V store and 5 mA from a 1.8 V rail. With
+* second_lock = 0 the second search never locks, and with idle_lock = 1 locked rises again at
+* 1100 ns, while rf_en is low.
 Vstore vstore 0 2.3
 Rstore vstore 0 57.5
 Vrail vdd18 0 1.8

@@ -12,7 +12,7 @@ Cwire_bias bias_gate vss 3f   ; about 60 um of route to the mirrors
 * ladder ratio sets the trip. Taps are 18 and 12 of 20 units of 0.7 kohm (about 120 uA from vref),
 * drawn as three resistors of 2, 6 and 12 units. The detector gate rectifies part of the port swing
 * into its tap, and a stiff ladder lets the tap recover within a nanosecond after a power step. A
-* 7 kohm ladder took about 100 ns, and a retrigger from a high code then read the target as reached.
+* 7 kohm ladder with 3.3 pF taps has a time constant near 100 ns.
 XRladder_top    vref          gate_rep_bias vss sky130_fd_pr__res_high_po_5p73 l=25     ; 2 units
 XRladder_middle gate_rep_bias gate_det_bias vss sky130_fd_pr__res_high_po_5p73 l=75     ; 6 units
 XRladder_bottom gate_det_bias vss           vss sky130_fd_pr__res_high_po_5p73 l=150    ; 12 units

@@ -23,7 +23,7 @@ XRD3 drain_bias vss vss sky130_fd_pr__res_xhigh_po_0p35 l=10    $ 74k
 * BIT 0
 XC0A1 bit0_upper sec sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
 XC0B1 bit0_lower out sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
-XM0U bit0_upper bit0_gate_upper bit0_middle bit0_body_upper sky130_fd_pr__nfet_01v8 w=108 l=0.15 nf=22 ad=15.66 as=16.44 pd=114.26 ps=119.99 $ branch Q 34 at ss, 70 C
+XM0U bit0_upper bit0_gate_upper bit0_middle bit0_body_upper sky130_fd_pr__nfet_01v8 w=108 l=0.15 nf=22 ad=15.66 as=16.44 pd=114.26 ps=119.99 $ scaled from 200 um for a 0.3 pF bit, branch Q 34 at ss, 70 C
 XM0L bit0_lower bit0_gate_lower bit0_middle bit0_body_lower sky130_fd_pr__nfet_01v8 w=108 l=0.15 nf=22 ad=15.66 as=16.44 pd=114.26 ps=119.99 $ same as XM0U
 XC0K bit0_upper bit0_middle sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ 27 fF, evens the off voltage of the pair
 XR0GU code0 bit0_gate_upper vss sky130_fd_pr__res_xhigh_po_0p35 l=18 $ 133k, four times bit 2
@@ -84,7 +84,8 @@ XC2D vss code2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2   $ 1 pF
 * of its own drain and source and its junctions see half of the switch voltage.
 * The middle node of an off pair loses current to the substrate through the wells, which would
 * leave the upper switch holding most of the pair voltage. XCnK puts that current back.
-* XCnW pulls the well swing to about half of the body swing, so neither well junction passes 1.8 V.
+* XCnW is meant to pull the well swing to about half of the body swing, so that neither well
+* junction passes 1.8 V. Without the well diodes (below) the codes bench still reads more.
 * The p-well to deep n-well and deep n-well to substrate diodes are not instanced. With the kit's
 * models ngspice stopped at the burst start (timestep too small at the body nodes), because their
 * series resistance scales to about 1e-12 ohm. Their voltages are still read on the well nodes.

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed twice before the first circuits were drawn. Each finding below was worked
-through by hand from the plan and the specification, and each now has a row or a run that would
-show it again. Rows named in the last column are rows of ``signoff/azutune.toml`` or of the locked
-limits that it includes.
+The plan was reviewed twice. The findings came from reading the plan and the specification, with
+hand arithmetic and, for one, a periodic steady state of an ideal switch. None was simulated on
+transistors at the time. Each now has a row or a run that would show it again. Rows named in the
+last column are rows of ``signoff/azutune.toml`` or of the locked limits that it includes.
 
 First review
 ------------

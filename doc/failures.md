@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix now in the design.
+Each entry is a failure met while designing, with its cause and the fix now in the design. Figures come from single-corner simulations at tt on the schematic, made with `signoff sim` or with scratch decks outside the repository while designing, unless an entry names the clean-clone run of `.ci/run` on commit 3e914ed.
 
 ## Output network
 
@@ -18,7 +18,7 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 
 ## Power control loop
 
-- **A retrigger after the store recharged locked at code 0, 1.5 dB low.** Two causes in the detector. Its gate taps sat on a 7 kohm-unit ladder with 3.3 pF tap capacitors, and the detector gate rectifies part of the port swing into its tap, so after a 3 dB drop the tap took about 100 ns to recover. The reset only doubled the hold node's sink, which did not bring the node under the new level before the code-0 strobe. Fix: a 0.7 kohm-unit ladder with 0.2 pF tap capacitors, and a reset that grounds the hold node for the one-shot's 5.6 ns.
+- **A retrigger after the store recharged locked at code 0, 1.5 dB low.** The detector's hold node stayed above the new port level at the code-0 strobe. Its reset only doubled the hold node's sink. Its gate taps also sat on a 7 kohm-unit ladder with 3.3 pF tap capacitors, a time constant near 100 ns, while the detector gate rectifies part of the port swing into its tap. A stiffer ladder alone (0.7 kohm units, 0.2 pF taps) still locked at code 0. Fix: both, with a reset that grounds the hold node for the one-shot's 5.6 ns, after which the retrigger no longer locked at code 0.
 - **A larger ripple filter to swamp comparator kickback slowed every upward step.** The comparator kicks det and rep by about 0.2 V at each precharge. Filter capacitors of 1 pF cut the kick to 20 mV but put 1.25 pF behind the follower, which then took over 40 ns to follow a one-code step. Fix: the original 35 kohm and 18 fF sections were kept, and the kick is common to det and rep.
 - **The loop locks higher than the slow-ramp trip.** At 2.3 V and tt the loop passed codes whose settled power is 0.3 to 0.6 dB above the trip that the trip bench measures with a slow ramp. Two parts were found. The array's gate resistors (133, 66 and 33 kohm) settle the array in 19 to 61 ns, not in the 3 ns of the loop budget, so at the strobe the port has not reached the new code's power. The detector also reads low for a few strobes after its reset grounds the hold node. Gate resistors of 13, 6.6 and 3 kohm were tried and withdrawn, because the off gates no longer follow the RF: an off pair then held 2.5 V (3.7 V at ff) with 2.6 to 3.4 V gate to drain, and the array lost 0.3 to 0.7 dB in its bias resistors. Lowering vref by 0.05 V did not move the lock to code 3, so vref stays at 1.64 V, set by the trip bench. Not fixed: both the settling and the detector's dynamic error are listed as pending.
 - **The restart case did not fire.** The bench launched the restart on the first report of reached during the third search, but the report latched from the second search's hold was still high for 10 ns after the capture, so the restart merged with the scheduled trigger. Fix: reports before the first strobe of the third search are ignored.
@@ -27,9 +27,8 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 
 - **The lock bench stops at its initial timepoint at fast_cold.** All three fast_cold runs end with a timestep too small at the first point. The codes and trip benches at fast_cold and the lock bench at the other corners run. Removing the bench's restart latch did not help, nor did the default tolerance or trapezoidal integration. Not fixed yet.
 - **The trip bench never crosses the trip at slow_cold.** At code 6 the port stays above the target over the whole vstore ramp (2.15 to 1.85 V), so every sample prints 99. Not fixed yet: the fixed code or the ramp must move.
-
 - **d_cosim could not find the RTL build from a listed cell.** The sign-off tool replaces `$ROOT` in benches and the files they include, not in a listed cell's netlist, and ngspice lowercased the path. Fix: power_control is included by the top level and not listed as a cell.
 - **Time reversal errors from the co-simulation shim.** ngspice rejected steps a few ps back after Icarus had advanced at 1 ps precision, and each rejection printed an error that voids the run. Fix: the RTL's precision is 100 ps, larger than any rejected step seen.
 - **The idle check read 0.8 V on a pin held at 0 V.** The figure `locked` is assigned in the measure, which replaced the node vector of the same name. Fix: the idle check runs before the figure is assigned, and reads each pin's margin below the rail, because a level of exactly 0 V is also what ngspice gives for a window outside the run.
 - **The kit's deep n-well diodes stop the array transient.** With the parasitic pw2dn and ps2dn models on the array's bodies and wells, ngspice stopped at the burst start with a timestep too small at a body node. Not fixed: the diodes are left out and listed as pending.
-- **Whole-circuit runs took over 15 minutes.** The wrapper's standard cells (230 transistors) and the detector's twenty ladder resistors dominated each Newton iteration. Fix: input cells only where an analog block drives the logic, two delay cells and an and2_4 per code line, the ladder drawn as three resistors, and a relative tolerance of 3e-3 (0.01 dB on port power).
+- **Whole-circuit runs took over 15 minutes.** The time per iteration was set by the wrapper's standard cells (230 transistors) and by the poly resistors, each about as costly as a transistor (replacing the detector's with ideal resistors halved a run). The detector's ladder alone had twenty. Fix: input cells only where an analog block drives the logic, two delay cells and an and2_4 per code line, the ladder drawn as three resistors, and a relative tolerance of 3e-3 (0.01 dB on port power).

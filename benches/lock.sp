@@ -12,7 +12,7 @@ Rrail rail18 vdd18 0.5
 Vvss vss 0 0
 
 * CLOCK AND CONTROL
-* clk rises at every multiple of 20 ns; triggers are launched on falling edges
+* clk rises at every multiple of 20 ns, where the comparator strobes; triggers are launched on falling edges
 Vclk clk_src 0 pulse(0 {vdd18} 0 200p 200p 9.8n 20n)
 Rclk clk_src clk 100
 Vrst rst_src 0 pwl(0 0 40n 0 40.2n {vdd18})
@@ -32,10 +32,11 @@ Vtrig trig_plan 0 pwl(0 0 110n 0 110.2n {vdd18} 130n {vdd18} 130.2n 0
 + 630n 0 630.2n {vdd18} 650n {vdd18} 650.2n 0
 + 1050n 0 1050.2n {vdd18} 1070n {vdd18} 1070.2n 0)
 
-* The restart is launched about 2 ns after the comparator first reports reached in the third search,
-* which is the edge on which the counter would lock. Reports before 652 ns are from the second search
-* and are ignored. A latch holds it to one shot.
-Bfire fire_drive 0 V = ((time > 652n && v(xdut.reached) > {vdd18/2} && v(xdut.search) > {vdd18/2}) || v(fire) > {vdd18/2}) ? {vdd18} : 0
+* The restart follows the first report of reached in the third search by about 1 ns, before the
+* delayed counter edge on which the counter would lock. The third search's first strobe is at 660 ns,
+* and the latch still holds the second search's last report until then, so earlier reports are
+* ignored. A latch holds it to one shot.
+Bfire fire_drive 0 V = ((time > 663n && v(xdut.reached) > {vdd18/2} && v(xdut.search) > {vdd18/2}) || v(fire) > {vdd18/2}) ? {vdd18} : 0
 Rfire fire_drive fire 1k
 Cfire fire 0 1p
 Rfire_late fire fire_late 30k

@@ -6,9 +6,22 @@
 * pins, read by the bridge as they arrive.
 xireached reached vss vss vdd18 vdd18 reached_b sky130_fd_sc_hd__buf_2
 
+* COUNTER CLOCK
+* The counter runs on clk delayed by eight delay buffers, about 3.1 ns at tt (2.4 ns at fast_cold,
+* 4.2 ns at slow_cold). The comparator strobes on the undelayed rising edge, so its latch is valid
+* before the counter reads it, and the code still changes early in the period.
+xclk1  clk         vss vss vdd18 vdd18 clk_delay1  sky130_fd_sc_hd__clkdlybuf4s50_1
+xclk2  clk_delay1  vss vss vdd18 vdd18 clk_delay2  sky130_fd_sc_hd__clkdlybuf4s50_1
+xclk3  clk_delay2  vss vss vdd18 vdd18 clk_delay3  sky130_fd_sc_hd__clkdlybuf4s50_1
+xclk4  clk_delay3  vss vss vdd18 vdd18 clk_delay4  sky130_fd_sc_hd__clkdlybuf4s50_1
+xclk5  clk_delay4  vss vss vdd18 vdd18 clk_delay5  sky130_fd_sc_hd__clkdlybuf4s50_1
+xclk6  clk_delay5  vss vss vdd18 vdd18 clk_delay6  sky130_fd_sc_hd__clkdlybuf4s50_1
+xclk7  clk_delay6  vss vss vdd18 vdd18 clk_delay7  sky130_fd_sc_hd__clkdlybuf4s50_1
+xclk8  clk_delay7  vss vss vdd18 vdd18 counter_clk sky130_fd_sc_hd__clkdlybuf4s50_1
+
 * One threshold, because a gap between in_low and in_high gives an unknown state, and an unknown
 * clk gives Icarus extra edges.
-aadc [clk rst_n trigger reached_b rf_en] [clk_d rst_n_d trigger_d reached_d rf_en_d] pc_adc
+aadc [counter_clk rst_n trigger reached_b rf_en] [clk_d rst_n_d trigger_d reached_d rf_en_d] pc_adc
 .model pc_adc adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
 
 * LOGIC
@@ -20,7 +33,7 @@ adac [code2_d code1_d code0_d search_d locked_d clear_d] [code2_v code1_v code0_
 .model pc_dac dac_bridge out_low=0 out_high=1.8 out_undef=0.9 input_load=1e-12 t_rise=50p t_fall=50p
 
 * CODE LINES
-* Each bit turns off at once and turns on about 0.7 ns later (and2 with a copy through two delay
+* Each bit turns off at once and turns on about 1 ns later (and2 with a copy through two delay
 * cells), so a carry never passes through a higher code. The and2_4 drives the array's 20 kohm bias
 * network to within about 50 mV of the rail.
 xc0d1 code0_v  vss vss vdd18 vdd18 code0_d1 sky130_fd_sc_hd__dlygate4sd3_1

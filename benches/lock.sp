@@ -51,7 +51,7 @@ Rload ant vss 50
 Cload_locked locked vss 100f
 
 .param vref=1.64
-.tran 25p 1240n 0 25p
+.tran 25p 1140n 0 25p
 
 .include $ROOT/benches/lock.measure
 .end

@@ -22,4 +22,4 @@ Vcode2 code2 0 pwl(0 0 250n 0 250.2n 1.8 420n 1.8 420.2n 0
 Vamplitude amplitude 0 pwl(0 0.5 255n 0.5 255.1n 1.12202 280n 1.12202 280.1n 0.5
 + 545n 0.5 545.1n 1.25893 600n 1.25893 600.1n 0.5 855n 0.5 855.1n 1.0 900n 1.0 900.1n 0.5)
 
-.tran 50p 1240n 0 50p
+.tran 50p 1140n 0 50p

@@ -22,19 +22,20 @@ Vcode0 code0_src 0 pwl(0 0 80n 0 80.1n {vdd18} 120n {vdd18} 120.1n 0 160n 0 160.
 + 240n 0 240.1n {vdd18} 280n {vdd18} 280.1n 0 320n 0 320.1n {vdd18})
 Vcode1 code1_src 0 pwl(0 0 120n 0 120.1n {vdd18} 200n {vdd18} 200.1n 0 280n 0 280.1n {vdd18})
 Vcode2 code2_src 0 pwl(0 0 201n 0 201.1n {vdd18})
-Xcode0 code0_src vss vss vdd18 vdd18 code0 sky130_fd_sc_hd__buf_8
-Xcode1 code1_src vss vss vdd18 vdd18 code1 sky130_fd_sc_hd__buf_8
-Xcode2 code2_src vss vss vdd18 vdd18 code2 sky130_fd_sc_hd__buf_8
-Vvss vss 0 0
+Xcode0 code0_src 0 0 vdd18 vdd18 code0 sky130_fd_sc_hd__buf_8
+Xcode1 code1_src 0 0 vdd18 vdd18 code1 sky130_fd_sc_hd__buf_8
+Xcode2 code2_src 0 0 vdd18 vdd18 code2 sky130_fd_sc_hd__buf_8
 
 * DUT
-Xpredriver rf_in rf_en gate vdd18 vss predriver
-Xstage gate drain vdd18 vss class_e_stage
-Xtransformer drain vstore sec vss transformer
-Xarray sec out code0 code1 code2 vdd18 vss tuning_array
-Xfilter out ant vss output_filter
-Xdetector ant vref clear det rep vdd18 vss peak_detector
-Rload ant vss 50
+* The ground is node 0 itself. Behind a 0 V source the kit's well diodes, whose series resistance
+* scales to about 1e-12 ohm, stopped the transient on a source branch (timestep too small).
+Xpredriver rf_in rf_en gate vdd18 0 predriver
+Xstage gate drain vdd18 0 class_e_stage
+Xtransformer drain vstore sec cold transformer
+Xarray cold code0 code1 code2 vdd18 0 tuning_array
+Xfilter sec ant 0 output_filter
+Xdetector ant vref clear det rep vdd18 0 peak_detector
+Rload ant 0 50
 
 .param vref=1.64
 .tran 25p 360n 0 25p

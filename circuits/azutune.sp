@@ -6,9 +6,9 @@
 * SIGNAL PATH
 Xpredriver rf_in rf_en gate vdd18 vss predriver
 Xstage gate drain vdd18 vss class_e_stage
-Xtransformer drain vstore sec vss transformer
-Xarray sec out code0 code1 code2 vdd18 vss tuning_array
-Xfilter out ant vss output_filter
+Xtransformer drain vstore sec cold transformer
+Xarray cold code0 code1 code2 vdd18 vss tuning_array
+Xfilter sec ant vss output_filter
 
 * POWER CONTROL LOOP
 Xdetector ant vref clear det rep vdd18 vss peak_detector

@@ -1,36 +1,53 @@
 * Synthetic codes-bench waveforms with a known answer. The port steps through 10.0, 10.6, 11.0, 11.5,
-* 12.2, 12.5, 13.0 and 13.3 dBm, with a 0.5 dB bump just after the 3 to 4 carry, second and third
-* harmonics at -35 and -40 dBc, 20 mA from the store, and drain peaks of 9 V at the burst start and
-* 8 V later. In the array one gate and one drain carry large swings, named by the including case,
-* which also drives the port.
+* 12.2, 12.5, 13.0 and 13.3 dBm at the end of each hold. After each code edge it sits 0.5 dB high and
+* drops to the new level 5, 9, 3, 12, 7, 4 and 10 ns after the edge (codes 1 to 7). Second and third
+* harmonics are at -35 and -40 dBc, the store gives 20 mA, and the drain peaks at 9 V at the burst
+* start and 8 V later. The code lines follow the bench. The including case sets the order of the
+* lines at the 3 to 4 carry, drives the port, and sets each bit's array swings.
 .param w0=5.749114556e9
 Vstore vstore 0 2.3
 Rstore vstore 0 115
 Vdrain_amplitude drain_amplitude 0 pwl(0 0 10n 0 10.1n 6.7 35n 6.7 35.1n 5.7)
 Bdrain drain 0 V = 2.3 + v(drain_amplitude)*sin(w0*time)
-Vsec sec 0 0
-Vout out 0 0
+Vcold cold 0 sin(0 1.9 915e6)
+Vvdd18 vdd18 0 1.8
 
-Vamplitude amplitude 0 pwl(0 1.0 80n 1.0 80.1n 1.07152 120n 1.07152 120.1n 1.12202 160n 1.12202
-+ 160.1n 1.18850 200n 1.18850 200.1n 1.36221 203n 1.36221 203.1n 1.28825 240n 1.28825 240.1n 1.33352
-+ 280n 1.33352 280.1n 1.41254 320n 1.41254 320.1n 1.46218 360n 1.46218)
+Vamplitude amplitude 0 pwl(0 1.0 80n 1.0 80.1n 1.13497 85n 1.13497 85.1n 1.07152
++ 120n 1.07152 120.1n 1.18850 129n 1.18850 129.1n 1.12202 160n 1.12202 160.1n 1.25893 163n 1.25893 163.1n 1.18850
++ 200n 1.18850 200.1n 1.36459 212n 1.36459 212.1n 1.28825 240n 1.28825 240.1n 1.41254 247n 1.41254 247.1n 1.33352
++ 280n 1.33352 280.1n 1.49624 284n 1.49624 284.1n 1.41254 320n 1.41254 320.1n 1.54882 330n 1.54882 330.1n 1.46218 360n 1.46218)
 
-.subckt fake_bit upper middle lower gate_upper gate_lower body_upper body_lower well upper_swing=0.1 gate_swing=0.1
-Bupper upper 0 V = {upper_swing}*sin(w0*time)
+Vcode0 code0 0 pwl(0 0 80n 0 80.1n 1.8 120n 1.8 120.1n 0 160n 0 160.1n 1.8 {carry0} 1.8 {carry0+1e-10} 0
++ 240n 0 240.1n 1.8 280n 1.8 280.1n 0 320n 0 320.1n 1.8)
+Vcode1 code1 0 pwl(0 0 120n 0 120.1n 1.8 {carry1} 1.8 {carry1+1e-10} 0 280n 0 280.1n 1.8)
+Vcode2 code2 0 pwl(0 0 {code2_rise} 0 {code2_rise+1e-10} 1.8)
+
+.subckt fake_bit drain middle gate_upper gate_lower body well
++ drain_swing=0.1 gate_swing=0.1 body_dc=0 well_dc=0.7 well_swing=0.2 gate_start=0
+Bdrain drain 0 V = {drain_swing}*sin(w0*time)
 Vmiddle middle 0 0
-Blower lower 0 V = 0.1*sin(w0*time)
-Bgate_upper gate_upper 0 V = 0.1*sin(w0*time)
+Bgate_upper gate_upper 0 V = 0.1*sin(w0*time) + {gate_start}*max(0, 1 - time/1p)
 Bgate_lower gate_lower 0 V = {gate_swing}*sin(w0*time)
-Vbody_upper body_upper 0 0
-Vbody_lower body_lower 0 0
-Vwell well 0 0.7
+Bbody body 0 V = {body_dc}*min(1, time/1n)
+Bwell well 0 V = {well_dc} + {well_swing}*sin(w0*time)
 .ends
 
 .subckt fake_array
-Xbit0 bit0_upper bit0_middle bit0_lower bit0_gate_upper bit0_gate_lower bit0_body_upper bit0_body_lower bit0_well fake_bit upper_swing={bit0_upper} gate_swing={bit0_gate}
-Xbit1 bit1_upper bit1_middle bit1_lower bit1_gate_upper bit1_gate_lower bit1_body_upper bit1_body_lower bit1_well fake_bit upper_swing={bit1_upper} gate_swing={bit1_gate}
-Xbit2 bit2_upper bit2_middle bit2_lower bit2_gate_upper bit2_gate_lower bit2_body_upper bit2_body_lower bit2_well fake_bit upper_swing={bit2_upper} gate_swing={bit2_gate}
+Xbit0 bit0_drain bit0_middle bit0_gate_upper bit0_gate_lower bit0_body bit0_well fake_bit
++ drain_swing={bit0_drain} gate_swing={bit0_gate} body_dc={bit0_body} well_dc={bit0_well} well_swing={bit0_well_swing}
++ gate_start={bit0_gate_start}
+Xbit1 bit1_drain bit1_middle bit1_gate_upper bit1_gate_lower bit1_body bit1_well fake_bit
++ drain_swing={bit1_drain} gate_swing={bit1_gate} body_dc={bit1_body} well_dc={bit1_well} well_swing={bit1_well_swing}
+Xbit2 bit2_drain bit2_middle bit2_gate_upper bit2_gate_lower bit2_body bit2_well fake_bit
++ drain_swing={bit2_drain} gate_swing={bit2_gate} body_dc={bit2_body} well_dc={bit2_well} well_swing={bit2_well_swing}
+Vdrain_bias drain_bias 0 0.3
+Vwell_bias well_bias 0 0.72
 .ends
 Xarray fake_array
+
+.subckt fake_stage
+Vshunt_mid shunt_mid 0 0
+.ends
+Xstage fake_stage
 
 .tran 25p 360n 0 25p

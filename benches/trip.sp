@@ -1,26 +1,35 @@
-* trip: detector and comparator trip point on the class-E chain at a fixed code, vstore ramping through {vdd}
+* trip: detector and comparator trip point on the class-E chain at a fixed code, vstore rising slowly through the trip
+
+* CODE AND RAMP
+* Picked per corner from vdd18 (1.8 at tt, 1.71 at both slow corners, 1.89 at fast_cold), because
+* the rows run every corner at vdd = 2.0 and ngspice has no temperature in a .param. vstore rises
+* by ramp_span from ramp_start, about 0.05 dB of port power a clock.
+.param code=7
+.param ramp_start={vdd - (vdd18 > 1.85 ? 0.2 : (vdd18 > 1.75 ? 0.1 : 0.05))}
+.param ramp_span=0.25
 
 * SUPPLIES
-* 0.3 V over 440 ns moves the port by about 0.06 dB a clock
-Vstore store_ideal 0 pwl(0 {vdd+0.15} 100n {vdd+0.15} 540n {vdd-0.15})
+Vstore store_ideal 0 pwl(0 {ramp_start} 90n {ramp_start} 530n {ramp_start+ramp_span})
 Rstore_esr store_ideal vstore 0.1
 Vrail rail18 0 {vdd18}
 Rrail rail18 vdd18 0.5
 Vvss vss 0 0
 
 * STIMULUS
+* clk stays low, with the comparator precharged, until the first strobe at 90 ns, so both
+* detectors settle without kicks before it.
 Vrf_en rf_en_src 0 pwl(0 0 10n 0 10.2n {vdd18})
 Rrf_en rf_en_src rf_en 1k
 Vrf_in rf_in_src 0 pulse(0 {vdd18} 10n 100p 100p 0.446n 1.0929n)
 Rrf_in rf_in_src rf_in 50
-Vclk clk_src 0 pulse(0 {vdd18} 0 200p 200p 9.8n 20n)
+Vclk clk_src 0 pulse(0 {vdd18} 90n 200p 200p 9.8n 20n)
 Rclk clk_src clk 100
 Vref vref_src 0 {vref}
 Rref vref_src vref 100
+Vref_copy vref_copy_src 0 {vref}
+Rref_copy vref_copy_src vref_copy 100
 
-* The fixed code is the one whose power crosses the design trip near 2.0 V at tt. Code lines and
-* the detector reset are driven as the logic's output cells drive them.
-.param code=6
+* Code lines and the detector reset are driven as the logic's output cells drive them.
 Vbit0 bit0 0 {vdd18*(code-2*floor(code/2))}
 Vbit1 bit1 0 {vdd18*floor((code-4*floor(code/4))/2)}
 Vbit2 bit2 0 {vdd18*floor(code/4)}
@@ -40,9 +49,16 @@ Xcomparator det rep clk reached vdd18 vss comparator
 Xlatch_load reached vss vss vdd18 vdd18 reached_buffered sky130_fd_sc_hd__buf_2
 Rload ant vss 50
 
+* KICK REFERENCE
+* A second detector on the same port, loaded by a comparator that is never strobed, so its det and
+* rep see the same static input capacitance and no kick. It has its own vref source, so the DUT's
+* reference drop is unchanged.
+Xdetector_copy ant vref_copy clear det_copy rep_copy vdd18 vss peak_detector
+Xcomparator_copy det_copy rep_copy vss reached_copy vdd18 vss comparator
+
 * nominal reference, untrimmed at every corner
 .param vref=1.64
-.tran 25p 560n 0 25p
+.tran 25p 540n 0 25p
 
 .include $ROOT/benches/trip.measure
 .end

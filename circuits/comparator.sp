@@ -1,35 +1,42 @@
 * comparator
 .subckt comparator inp inn clk reached vdd18 vss
 
-* CLOCK
-XMclock_p clock_b clk vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMclock_n clock_b clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwire_clk clk vss 3f         ; 60 um clock route
-Cwire_clock_b clock_b vss 2f ; local, inverter to tail and resets
+* PREAMPLIFIER BIAS
+XRbias vdd18 bias vss sky130_fd_pr__res_xhigh_po_0p35 l=40   ; about 10 uA
+XMbias bias bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtail_pre1 tail_pre bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtail_pre2 tail_pre bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCbias bias vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* PREAMPLIFIER
+* A resistively loaded cascoded pair, always on, keeps the StrongARM's kick off det and rep. The
+* strobe pulls pre_p and pre_n down by about 0.6 V, and without the cascodes that step reached det
+* through the pair's gate-drain overlap. The loads recover both within a few nanoseconds.
+XMpre_inp cascode_n inp tail_pre vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; W*L = 4 um2 for offset
+XMpre_inn cascode_p inn tail_pre vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcascode_n pre_n vdd18 cascode_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcascode_p pre_p vdd18 cascode_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRload_p vdd18 pre_p vss sky130_fd_pr__res_xhigh_po_0p69 l=20   ; about 30 kohm
+XRload_n vdd18 pre_n vss sky130_fd_pr__res_xhigh_po_0p69 l=20
+Cwire_inp inp vss 2f   ; 40 um from the detector
+Cwire_inn inn vss 2f
 
 * STRONGARM
-* Low-threshold input pair, because det and rep sit near 0.75 V, where a
-* standard nfet is close to threshold at ss and -20 C.
-XMtail tail clock_b vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* Hold the tail low during precharge as well. Otherwise it floats up to about
-* 0.6 V and its fall at the strobe kicks the inputs down by 0.15 V, which
-* starves the input pair. The pair then draws about 100 uA through the
-* precharge devices while clk is high.
-XMtail_hold tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMinput_p drain_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; W*L = 16 um2 for offset
-XMinput_n drain_n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Precharged while clk is low, evaluated from its rising edge. pre_p rises when inp is above inn.
+XMtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMinput_p drain_p pre_p tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; W*L = 4 um2
+XMinput_n drain_n pre_n tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMcross_np out_p out_n drain_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcross_nn out_n out_p drain_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcross_pp out_p out_n vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcross_pn out_n out_p vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwire_inp inp vss 2f   ; 40 um from the detector
-Cwire_inn inn vss 2f
+Cwire_clk clk vss 3f   ; 60 um clock route
 
-* PRECHARGE WHILE CLK IS HIGH
-XMreset_dp drain_p clock_b vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMreset_dn drain_n clock_b vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMreset_op out_p clock_b vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMreset_on out_n clock_b vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PRECHARGE
+XMreset_dp drain_p clk vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMreset_dn drain_n clk vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMreset_op out_p clk vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMreset_on out_n clk vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OUTPUT INVERTERS
 * Equal loads on both StrongARM outputs. Driving the latch directly gave a
@@ -49,5 +56,10 @@ XMclr_n1 reached win_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0
 XMclr_n2 reached held_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMclr_p1 clr_stack win_n vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMclr_p2 reached held_b clr_stack vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* OPERATING POINT
+* bias is reached from the rail only through res_xhigh_po, which can settle the operating point on
+* a false branch far beyond the rails.
+.nodeset v(bias)=0.6 v(tail_pre)=0.25 v(pre_p)=1.5 v(pre_n)=1.5
 
 .ends comparator

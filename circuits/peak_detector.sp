@@ -75,6 +75,16 @@ Cwire_gate_rep gate_rep vss 1f
 XMfollow_det vdd18 gate_det peak peak sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; W*L = 4 um2
 XMfollow_rep vdd18 gate_rep peak_rep peak_rep sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
+* WELLS
+* Each follower's p-well is its source. The p-well holds the 4-finger follower and its tap ring,
+* about 6 by 6 um. The deep n-well reaches 1.03 um beyond it under the n-well ring, and the ring
+* another 0.4 um outside, so the junction to the substrate is about 8.9 um square. Both deep
+* n-wells sit on vdd18, above every p-well voltage, so neither junction conducts.
+XDwell_det peak vdd18 sky130_fd_pr__model__parasitic__diode_pw2dn area=36 perim=24
+XDdeep_det vss vdd18 sky130_fd_pr__model__parasitic__diode_ps2dn area=79 perim=35.5
+XDwell_rep peak_rep vdd18 sky130_fd_pr__model__parasitic__diode_pw2dn area=36 perim=24
+XDdeep_rep vss vdd18 sky130_fd_pr__model__parasitic__diode_ps2dn area=79 perim=35.5
+
 * HOLD AND SINKS
 XChold peak vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10        ; 205 fF, sets ripple with the sink
 XChold_rep peak_rep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -126,5 +136,12 @@ XMdrive_n discharge pulse_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15
 * holds, and a limited sink left the node above the target at the code-0 strobe. Charging back from
 * ground can leave det low at that first strobe, which at worst locks one code higher.
 XMreset_switch peak discharge vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* OPERATING POINT
+* Nodes reached only through res_xhigh_po or gates can settle on a false operating point far beyond
+* the rails, so each starts from its expected value at vref = 1.64 V.
+.nodeset v(gate_rep_bias)=1.48 v(gate_det_bias)=0.98 v(gate_rep)=1.48 v(gate_det)=0.98
+.nodeset v(bias_gate)=0.6 v(peak)=0.5 v(middle)=0.5 v(det)=0.5
+.nodeset v(peak_rep)=0.8 v(middle_rep)=0.8 v(rep)=0.8 v(delay)=0
 
 .ends peak_detector

@@ -1,8 +1,37 @@
-* Synthetic trip-bench waveforms. The port amplitude falls linearly from 1.4 V at 100 ns to 1.0 V at
-* 900 ns, and the latch output falls 1 ns after the strobe at {strobe}.
+* Synthetic trip-bench waveforms. Strobes rise at 90 ns and every 20 ns after, crossing mid-rail
+* 0.1 ns after each edge. det reads 50 mV a dB of the port amplitude (trip_port.inc) about 0.8 V,
+* with a 3 mV static offset, {kick_early} before strobe {trip}-2 and {kick_late} before strobe
+* {trip}. reached falls {fall_delay} after the first strobe's edge, rises {rise_delay} after the
+* edge of strobe {trip}, and idles at {low} between them. Each case sets every parameter.
+.param strobe={90n + trip*20n}
 Vrail vdd18 0 1.8
-Vamplitude amplitude 0 pwl(0 1.4 100n 1.4 900n 1.0 960n 1.0)
-Bant ant 0 V = v(amplitude)*(sin(2*pi*915e6*time) + 0.2*sin(4*pi*915e6*time + 1.0))
-Rant ant 0 50
-Vreached reached 0 pwl(0 0 51n 0 51.2n 1.8 {strobe+1n} 1.8 {strobe+1.2n} {1.8*(1-falls)})
-.tran 50p 960n 0 50p
+Vclk clk 0 pulse(0 1.8 90n 200p 200p 9.8n 20n)
+Vreached reached 0 pwl(0 1.8 {90.1n + fall_delay - 0.1n} 1.8 {90.1n + fall_delay + 0.1n} {low} {strobe + 0.1n + rise_delay - 0.1n} {low} {strobe + 0.1n + rise_delay + 0.1n} 1.8)
+Vkick kick 0 pwl(0 0 {strobe - 50n} 0 {strobe - 49.9n} {kick_early} {strobe - 40n} {kick_early} {strobe - 39.9n} 0 {strobe - 10n} 0 {strobe - 9.9n} {kick_late} {strobe} {kick_late} {strobe + 0.1n} 0)
+Bdet det 0 V = 0.8 + 0.05*(10*log10(v(amplitude)*v(amplitude)/0.1) - 11.65) + 0.003 + v(kick)
+Vrep rep 0 0.8
+
+* Internal nodes that the operating-point check reads, all at node_level except gate_det.
+.subckt trip_fake_detector level=1.0 gate=1.0
+Vgate_det_bias gate_det_bias 0 {level}
+Vgate_rep_bias gate_rep_bias 0 {level}
+Vgate_det gate_det 0 {gate}
+Vgate_rep gate_rep 0 {level}
+Vbias_gate bias_gate 0 {level}
+Vpeak peak 0 {level}
+Vpeak_rep peak_rep 0 {level}
+Vmiddle middle 0 {level}
+Vmiddle_rep middle_rep 0 {level}
+Vdelay delay 0 {level}
+.ends
+.subckt trip_fake_comparator level=1.0
+Vbias bias 0 {level}
+Vtail_pre tail_pre 0 {level}
+Vpre_p pre_p 0 {level}
+Vpre_n pre_n 0 {level}
+.ends
+Xdetector trip_fake_detector level={node_level} gate={gate_det_level}
+Xdetector_copy trip_fake_detector level={node_level}
+Xcomparator trip_fake_comparator level={node_level}
+Xcomparator_copy trip_fake_comparator level={node_level}
+.tran 25p 540n 0 25p

@@ -1,0 +1,10 @@
+* operating-point check with a follower gate on a false branch far above the rail
+* expect op_ok 0 0
+* expect trip_ok 1 0
+.param trip=10 fall_delay=0.5n rise_delay=0.5n kick_early=0 kick_late=0 low=0
+.param node_level=1.0 gate_det_level=1e15
+.include $ROOT/tests/cases/trip_port.inc
+.include $ROOT/tests/cases/trip_copy.inc
+.include $ROOT/tests/cases/trip_waveforms.inc
+.include $ROOT/benches/trip.measure
+.end

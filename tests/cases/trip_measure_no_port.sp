@@ -1,0 +1,8 @@
+* trip measurement without the port waveform
+* expect-error
+.param trip=10 fall_delay=0.5n rise_delay=0.5n kick_early=0 kick_late=0 low=0
+.param node_level=1.0 gate_det_level=1.0
+.include $ROOT/tests/cases/trip_copy.inc
+.include $ROOT/tests/cases/trip_waveforms.inc
+.include $ROOT/benches/trip.measure
+.end

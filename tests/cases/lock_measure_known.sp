@@ -15,7 +15,8 @@
 * expect locked 1 0
 * expect idle_ok 1 0
 * expect restart_fired 1 0
-.param code3=3 second_lock=1 idle_lock=0
+* expect op_ok 1 0
+.param code3=3 second_lock=1 idle_lock=0 well_start=0.7
 .include $ROOT/tests/cases/lock_waveforms.inc
 Bant ant 0 V = v(amplitude)*(sin(2*pi*915e6*time) + 0.3*sin(6*pi*915e6*time + 0.5))
 Rant ant 0 50

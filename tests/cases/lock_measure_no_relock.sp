@@ -2,7 +2,7 @@
 * expect lock_clocks#2 99 0
 * expect-count pout_dbm 1
 * expect locked 0 0
-.param code3=3 second_lock=0 idle_lock=0
+.param code3=3 second_lock=0 idle_lock=0 well_start=0.7
 .include $ROOT/tests/cases/lock_waveforms.inc
 Bant ant 0 V = v(amplitude)*(sin(2*pi*915e6*time) + 0.3*sin(6*pi*915e6*time + 0.5))
 Rant ant 0 50

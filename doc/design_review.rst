@@ -117,3 +117,99 @@ Second review
        0, nothing is locked and triggers are ignored, so a lock belongs to one burst. The pin
        table asks for rf_en high and RF settled before a trigger.
      - lock bench: rf_en falls after the last lock and a trigger follows (row ``idle``)
+
+Review of the first cut
+-----------------------
+
+The first cut's own runs at tt (outside CI) and the review of the revised plan found the faults
+below. Rows named in the last column are rows of ``signoff/azutune.toml`` or of the locked limits
+that it includes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 14 26 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Lock bench at tt and 2.3 V, second search: the array's resistor-fed gates settle with a time
+       constant of 8 to 10 ns, and the strobe 9 ns after each code edge saw the port 0.4 to 1.0 dB
+       below the code's settled power. The 3 to 4 carry dipped the port to 10.2 dBm for about
+       25 ns, and the loop locked at code 4 where code 3 was the first above the trip.
+     - breaks ``power_typical``, ``locked_typical``
+     - The comparator strobes on the rising clock edge and the counter runs on clk delayed by eight
+       kit delay buffers, so a code is judged about 15 ns after it changes. The array gates are
+       bootstrapped to their drains and sources and fed through 1 to 4 kohm.
+     - codes bench row ``settling`` (every code change and the carry, every corner), lock bench
+       rows ``power_typical`` and ``locked_typical``
+   * - 2
+     - The comparator kicks det and rep by +0.17 V at each precharge and -0.15 V at each strobe,
+       and neither node settles before the next edge.
+     - breaks trip rows
+     - A cascoded, resistively loaded preamplifier sits between det, rep and the StrongARM.
+     - trip bench row ``kick_error`` (every corner)
+   * - 3
+     - Every fast_cold lock run stopped at its initial timepoint. The operating point put the
+       array gates, reached only through res_xhigh_po and MOS gates, at about 1e15 V.
+     - breaks every lock row at fast_cold
+     - Each block with such nodes (array, detector, comparator) sets them with ``.nodeset`` lines
+       in its own subcircuit.
+     - rows ``op_codes``, ``op_trip`` and ``op_lock`` (every corner)
+   * - 4
+     - The array's well diodes were left out, because without an area the kit's model gives a
+       0.27 mF junction, and the bodies and wells were not simulated.
+     - breaks the junction limit unseen
+     - The p-well to deep n-well and deep n-well to substrate diodes are instanced with area and
+       perimeter from the well sizes, in the array and under the detector's followers.
+     - codes bench rows ``well_forward_bias`` and ``array_device_voltage``
+   * - 5
+     - The trip bench ramped vstore down at code 6 and read the trip on falling power. At
+       slow_cold the port never reached the trip.
+     - breaks ``trip_yield``
+     - vstore ramps up at a code chosen for each corner, so the power rises through the trip as in
+       a search.
+     - trip bench rows ``trip_shift``, ``trip_shift_slow_cold``, ``trip_shift_typical`` and
+       ``trip_yield``
+   * - 6
+     - The codes bench held each code 40 ns and measured it 25 ns after its edge while the array
+       needed up to 61 ns, so the step rows judged partly settled codes.
+     - breaks ``step_size``, ``monotonic`` unseen
+     - Each code's power is taken at the end of its hold and the settling is measured apart.
+     - codes bench rows ``step_size``, ``monotonic`` and ``settling``
+   * - 7
+     - The clean-clone run spent about 220 CPU minutes in ``signoff run``, two thirds of them in the
+       twelve lock runs.
+     - CI time
+     - The lock bench ends 100 ns after the idle trigger would have shown.
+     - the CPU minutes of each clean-clone run of ``.ci/run``
+   * - 10
+     - A peak hold sheds an upward kick only through its sink while the replica recovers faster,
+       so at slow_cold a 0.4 dB shift would put about 8 of 30 samples outside 0.5 dB.
+     - breaks ``trip_yield``
+     - As in case 2.
+     - trip bench rows ``kick_error`` and ``trip_shift`` (every corner), ``trip_yield``
+   * - 11
+     - A fixed 2 ns delay line spans 1.4 to 2.8 ns over the corners, so at fast_cold the counter
+       could sample reached while it changes, and at slow_cold the code edge comes late.
+     - breaks lock rows at fast_cold, power rows at slow_cold
+     - Eight clkdlybuf4s50 cells give 2.4 ns (fast_cold), 3.1 ns (tt) and 4.2 ns (slow_cold), and
+       the comparator's latch delay is held to 2 ns.
+     - trip bench row ``latch_delay``, codes bench row ``settling``, lock bench rows ``lock_time``
+       and ``locked_all`` at fast_cold
+   * - 12
+     - Between the secondary's hot end and the filter the switch pairs swing 1.3 to 3 V against the
+       substrate, which leaves no margin on the 1.8 V junction limit.
+     - breaks the junction limit
+     - The array sits at the grounded end of the secondary, and the secondary loop runs at 25 ohm
+       to lower the array voltage.
+     - codes bench rows ``array_device_voltage`` (named pair or junction printed with each code),
+       ``array_switch_voltage`` and ``well_forward_bias``
+   * - 13
+     - A trip shift of up to 0.3 dB at tt, a 0.6 dB step and 0.1 dB of settling let a lock at
+       2.3 V land anywhere from 11.3 to 12.65 dBm.
+     - breaks ``power_typical``
+     - The trip's systematic shift is held to 0.1 dB at tt.
+     - trip bench row ``trip_shift_typical``

@@ -32,3 +32,9 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **The idle check read 0.8 V on a pin held at 0 V.** The figure `locked` is assigned in the measure, which replaced the node vector of the same name. Fix: the idle check runs before the figure is assigned, and reads each pin's margin below the rail, because a level of exactly 0 V is also what ngspice gives for a window outside the run.
 - **The kit's deep n-well diodes stop the array transient.** With the parasitic pw2dn and ps2dn models on the array's bodies and wells, ngspice stopped at the burst start with a timestep too small at a body node. Not fixed: the diodes are left out and listed as pending.
 - **Whole-circuit runs took over 15 minutes.** The time per iteration was set by the wrapper's standard cells (230 transistors) and by the poly resistors, each about as costly as a transistor (replacing the detector's with ideal resistors halved a run). The detector's ladder alone had twenty. Fix: input cells only where an analog block drives the logic, two delay cells and an and2_4 per code line, the ladder drawn as three resistors, and a relative tolerance of 3e-3 (0.01 dB on port power).
+
+## Loop timing and whole-circuit runs
+
+- **The kit's dlygate4sd3 is faster at ss than at tt.** Four in a row took 1.51 ns at tt and 1.02 ns at slow_cold, so a clock delay built from them would shrink where the code needs it least. Fix: the counter clock runs through eight clkdlybuf4s50 cells, 2.4 ns at fast_cold, 3.1 ns at tt and 4.2 ns at slow_cold (power_control alone, `signoff sim` at each corner).
+- **The lock bench stopped at 37 ns at tt (2.0 and 2.3 V) and at 614 ns at 2.6 V,** with a timestep too small at the branch of the code DAC, once the array and the detector carried their well diodes. The kit's p-well and deep n-well diodes have about 2.5e-12 ohm of series resistance (rs of 9e-10 over an area in um^2), so their currents converge only in coarse steps, and the first 160 ns of the lock bench took 142k Newton iterations where the first cut took 71k. Fix: abstol 1e-10, vntol 1e-5 and chgtol 1e-13, and `set xtrtol=7`, which undoes the XSPICE default of trtol = 1 for the whole circuit. The same 160 ns then took 63k iterations and 141 s, against 149 s for the first cut.
+- **Scratch decks run without the sign-off start-up file ignored the kit's scale option.** Without `set ngbehavior=hsa` every device was read in metres, and timing and convergence differed from the sign-off runs. Fix: scratch runs point SPICE_USERINIT_DIR at the start-up file that `signoff sim` writes.

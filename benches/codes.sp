@@ -18,10 +18,10 @@ Rref vref_src vref 100
 Vclear clear 0 0
 
 * forced codes through the logic's own output cells, bit 2 turning on 1 ns after bits 0 and 1 turn off
-Vcode0 code0_src 0 pwl(0 0 80n 0 80.1n {vdd18} 120n {vdd18} 120.1n 0 160n 0 160.1n {vdd18} 200n {vdd18} 200.1n 0
-+ 240n 0 240.1n {vdd18} 280n {vdd18} 280.1n 0 320n 0 320.1n {vdd18})
-Vcode1 code1_src 0 pwl(0 0 120n 0 120.1n {vdd18} 200n {vdd18} 200.1n 0 280n 0 280.1n {vdd18})
-Vcode2 code2_src 0 pwl(0 0 201n 0 201.1n {vdd18})
+Vcode0 code0_src 0 pwl(0 0 60n 0 60.1n {vdd18} 90n {vdd18} 90.1n 0 120n 0 120.1n {vdd18} 150n {vdd18} 150.1n 0
++ 180n 0 180.1n {vdd18} 210n {vdd18} 210.1n 0 240n 0 240.1n {vdd18})
+Vcode1 code1_src 0 pwl(0 0 90n 0 90.1n {vdd18} 150n {vdd18} 150.1n 0 210n 0 210.1n {vdd18})
+Vcode2 code2_src 0 pwl(0 0 151n 0 151.1n {vdd18})
 Xcode0 code0_src 0 0 vdd18 vdd18 code0 sky130_fd_sc_hd__buf_8
 Xcode1 code1_src 0 0 vdd18 vdd18 code1 sky130_fd_sc_hd__buf_8
 Xcode2 code2_src 0 0 vdd18 vdd18 code2 sky130_fd_sc_hd__buf_8
@@ -38,7 +38,7 @@ Xdetector ant vref clear det rep vdd18 0 peak_detector
 Rload ant 0 50
 
 .param vref=1.64
-.tran 25p 360n 0 25p
+.tran 25p 270n 0 25p
 
 .include $ROOT/benches/codes.measure
 .end

@@ -1,11 +1,11 @@
 .subckt tuning_array cold code0 code1 code2 vdd18 vss
 
 * UNIT CAPACITOR
-* The unit MIM and the fixed part are retuned here and nowhere else. A unit is 0.30 pF.
-.param unit_w=12.1 unit_l=12.1 fixed_l=11.5
+* The unit MIM and the fixed part are retuned here and nowhere else. A unit is 0.34 pF.
+.param unit_w=12.8 unit_l=12.8 fixed_l=10.4
 
 * FIXED PART
-* Eight cells of the unit width and fixed_l, 2.34 pF, bottom plates on vss
+* Eight cells of the unit width and fixed_l, 2.20 pF, bottom plates on vss
 XCF1 cold vss sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={fixed_l}
 XCF2 cold vss sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={fixed_l}
 XCF3 cold vss sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={fixed_l}
@@ -30,42 +30,42 @@ XRH3 drain_bias vss vss sky130_fd_pr__res_xhigh_po_0p35 l=0.44      $ 3k
 .nodeset v(bit2_drain)=0.3 v(bit2_middle)=0.3 v(bit2_gate_upper)=0 v(bit2_gate_lower)=0 v(bit2_body)=0 v(bit2_well)=0.72
 
 * BIT 0
-XC0A bit0_drain cold sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
-XM0U bit0_drain bit0_gate_upper bit0_middle bit0_body sky130_fd_pr__nfet_01v8 w=216 l=0.15 nf=43 ad=31.32 as=32.1 pd=228.53 ps=234.25
-XM0L bit0_middle bit0_gate_lower vss bit0_body sky130_fd_pr__nfet_01v8 w=216 l=0.15 nf=43 ad=31.32 as=32.1 pd=228.53 ps=234.25
-XC0K bit0_drain bit0_middle sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ evens the pair's off voltage
-XC0UD bit0_gate_upper bit0_drain sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ bootstrap, 62 fF each
-XC0US bit0_gate_upper bit0_middle sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-XC0LD bit0_gate_lower bit0_middle sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-XC0LS bit0_gate_lower vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-XR0GU code0 bit0_gate_upper vss sky130_fd_pr__res_xhigh_po_2p85 l=5.2 $ 3.8k, four times bit 2
-XR0GL code0 bit0_gate_lower vss sky130_fd_pr__res_xhigh_po_2p85 l=5.2
+XC0A1 bit0_drain cold sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
+XM0U bit0_drain bit0_gate_upper bit0_middle bit0_body sky130_fd_pr__nfet_01v8 w=242 l=0.15 nf=48 ad=35.08 as=36.44 pd=255.84 ps=256.38
+XM0L bit0_middle bit0_gate_lower vss bit0_body sky130_fd_pr__nfet_01v8 w=242 l=0.15 nf=48 ad=35.08 as=36.44 pd=255.84 ps=256.38
+XC0K bit0_drain bit0_middle sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7 $ evens the pair's off voltage
+XC0UD bit0_gate_upper bit0_drain sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7 $ bootstrap, 70 fF each
+XC0US bit0_gate_upper bit0_middle sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7
+XC0LD bit0_gate_lower bit0_middle sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7
+XC0LS bit0_gate_lower vss sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7
+XR0GU code0 bit0_gate_upper vss sky130_fd_pr__res_xhigh_po_2p85 l=4.67 $ 3.39k
+XR0GL code0 bit0_gate_lower vss sky130_fd_pr__res_xhigh_po_2p85 l=4.67
 XR0D bit0_drain drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8 $ 50k
 XR0M bit0_middle drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8
 XR0B bit0_body vss vss sky130_fd_pr__res_xhigh_po_0p35 l=68 $ 500k
 XR0W bit0_well well_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=5.4 $ 40k
-XD0PW bit0_body bit0_well sky130_fd_pr__model__parasitic__diode_pw2dn area=361 perim=76
-XD0DN vss bit0_well sky130_fd_pr__model__parasitic__diode_ps2dn area=478 perim=87.4
+XD0PW bit0_body bit0_well sky130_fd_pr__model__parasitic__diode_pw2dn area=404 perim=80.4
+XD0DN vss bit0_well sky130_fd_pr__model__parasitic__diode_ps2dn area=528 perim=91.9
 XC0D vss code0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, keeps gate RF off the buffer
 
 * BIT 1
 XC1A1 bit1_drain cold sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
 XC1A2 bit1_drain cold sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
-XM1U bit1_drain bit1_gate_upper bit1_middle bit1_body sky130_fd_pr__nfet_01v8 w=432 l=0.15 nf=86 ad=62.64 as=63.4 pd=457.06 ps=462.78
-XM1L bit1_middle bit1_gate_lower vss bit1_body sky130_fd_pr__nfet_01v8 w=432 l=0.15 nf=86 ad=62.64 as=63.4 pd=457.06 ps=462.78
-XC1K bit1_drain bit1_middle sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
-XC1UD bit1_gate_upper bit1_drain sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ 125 fF each
-XC1US bit1_gate_upper bit1_middle sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
-XC1LD bit1_gate_lower bit1_middle sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
-XC1LS bit1_gate_lower vss sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
-XR1GU code1 bit1_gate_upper vss sky130_fd_pr__res_xhigh_po_2p85 l=2.5 $ 1.9k
-XR1GL code1 bit1_gate_lower vss sky130_fd_pr__res_xhigh_po_2p85 l=2.5
+XM1U bit1_drain bit1_gate_upper bit1_middle bit1_body sky130_fd_pr__nfet_01v8 w=484 l=0.15 nf=97 ad=70.16 as=71.5 pd=511.97 ps=512.51
+XM1L bit1_middle bit1_gate_lower vss bit1_body sky130_fd_pr__nfet_01v8 w=484 l=0.15 nf=97 ad=70.16 as=71.5 pd=511.97 ps=512.51
+XC1K bit1_drain bit1_middle sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
+XC1UD bit1_gate_upper bit1_drain sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2 $ bootstrap, 140 fF each
+XC1US bit1_gate_upper bit1_middle sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
+XC1LD bit1_gate_lower bit1_middle sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
+XC1LS bit1_gate_lower vss sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
+XR1GU code1 bit1_gate_upper vss sky130_fd_pr__res_xhigh_po_2p85 l=2.30 $ 1.70k
+XR1GL code1 bit1_gate_lower vss sky130_fd_pr__res_xhigh_po_2p85 l=2.30
 XR1D bit1_drain drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8
 XR1M bit1_middle drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8
 XR1B bit1_body vss vss sky130_fd_pr__res_xhigh_po_0p35 l=68
 XR1W bit1_well well_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=5.4
-XD1PW bit1_body bit1_well sky130_fd_pr__model__parasitic__diode_pw2dn area=676 perim=104
-XD1DN vss bit1_well sky130_fd_pr__model__parasitic__diode_ps2dn area=833 perim=115.4
+XD1PW bit1_body bit1_well sky130_fd_pr__model__parasitic__diode_pw2dn area=757 perim=110.1
+XD1DN vss bit1_well sky130_fd_pr__model__parasitic__diode_ps2dn area=923 perim=121.5
 XC1D vss code1 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF
 
 * BIT 2
@@ -73,21 +73,21 @@ XC2A1 bit2_drain cold sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
 XC2A2 bit2_drain cold sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
 XC2A3 bit2_drain cold sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
 XC2A4 bit2_drain cold sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
-XM2U bit2_drain bit2_gate_upper bit2_middle bit2_body sky130_fd_pr__nfet_01v8 w=864 l=0.15 nf=172 ad=125.28 as=126.8 pd=914.12 ps=925.56
-XM2L bit2_middle bit2_gate_lower vss bit2_body sky130_fd_pr__nfet_01v8 w=864 l=0.15 nf=172 ad=125.28 as=126.8 pd=914.12 ps=925.56
-XC2K bit2_drain bit2_middle sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XC2UD bit2_gate_upper bit2_drain sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 250 fF each
-XC2US bit2_gate_upper bit2_middle sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XC2LD bit2_gate_lower bit2_middle sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XC2LS bit2_gate_lower vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XR2GU code2 bit2_gate_upper vss sky130_fd_pr__res_xhigh_po_2p85 l=1.3 $ 0.95k, sets the gate time constant
-XR2GL code2 bit2_gate_lower vss sky130_fd_pr__res_xhigh_po_2p85 l=1.3
+XM2U bit2_drain bit2_gate_upper bit2_middle bit2_body sky130_fd_pr__nfet_01v8 w=968 l=0.15 nf=194 ad=140.31 as=141.66 pd=1023.94 ps=1024.48
+XM2L bit2_middle bit2_gate_lower vss bit2_body sky130_fd_pr__nfet_01v8 w=968 l=0.15 nf=194 ad=140.31 as=141.66 pd=1023.94 ps=1024.48
+XC2K bit2_drain bit2_middle sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
+XC2UD bit2_gate_upper bit2_drain sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6 $ bootstrap, 280 fF each
+XC2US bit2_gate_upper bit2_middle sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
+XC2LD bit2_gate_lower bit2_middle sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
+XC2LS bit2_gate_lower vss sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
+XR2GU code2 bit2_gate_upper vss sky130_fd_pr__res_xhigh_po_2p85 l=1.12 $ 0.85k, sets the gate time constant
+XR2GL code2 bit2_gate_lower vss sky130_fd_pr__res_xhigh_po_2p85 l=1.12
 XR2D bit2_drain drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8
 XR2M bit2_middle drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8
 XR2B bit2_body vss vss sky130_fd_pr__res_xhigh_po_0p35 l=68
 XR2W bit2_well well_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=5.4
-XD2PW bit2_body bit2_well sky130_fd_pr__model__parasitic__diode_pw2dn area=1296 perim=144
-XD2DN vss bit2_well sky130_fd_pr__model__parasitic__diode_ps2dn area=1510 perim=155.4
+XD2PW bit2_body bit2_well sky130_fd_pr__model__parasitic__diode_pw2dn area=1452 perim=152.4
+XD2DN vss bit2_well sky130_fd_pr__model__parasitic__diode_ps2dn area=1678 perim=163.8
 XC2D vss code2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
 
 * WIRE LOADS

@@ -12,14 +12,14 @@ Bdrain drain 0 V = 2.3 + v(drain_amplitude)*sin(w0*time)
 Vcold cold 0 sin(0 1.9 915e6)
 Vvdd18 vdd18 0 1.8
 
-Vamplitude amplitude 0 pwl(0 1.0 80n 1.0 80.1n 1.13497 85n 1.13497 85.1n 1.07152
-+ 120n 1.07152 120.1n 1.18850 129n 1.18850 129.1n 1.12202 160n 1.12202 160.1n 1.25893 163n 1.25893 163.1n 1.18850
-+ 200n 1.18850 200.1n 1.36459 212n 1.36459 212.1n 1.28825 240n 1.28825 240.1n 1.41254 247n 1.41254 247.1n 1.33352
-+ 280n 1.33352 280.1n 1.49624 284n 1.49624 284.1n 1.41254 320n 1.41254 320.1n 1.54882 330n 1.54882 330.1n 1.46218 360n 1.46218)
+Vamplitude amplitude 0 pwl(0 1.0 60n 1.0 60.1n 1.13497 65n 1.13497 65.1n 1.07152
++ 90n 1.07152 90.1n 1.18850 99n 1.18850 99.1n 1.12202 120n 1.12202 120.1n 1.25893 123n 1.25893 123.1n 1.18850
++ 150n 1.18850 150.1n 1.36459 162n 1.36459 162.1n 1.28825 180n 1.28825 180.1n 1.41254 187n 1.41254 187.1n 1.33352
++ 210n 1.33352 210.1n 1.49624 214n 1.49624 214.1n 1.41254 240n 1.41254 240.1n 1.54882 250n 1.54882 250.1n 1.46218 270n 1.46218)
 
-Vcode0 code0 0 pwl(0 0 80n 0 80.1n 1.8 120n 1.8 120.1n 0 160n 0 160.1n 1.8 {carry0} 1.8 {carry0+1e-10} 0
-+ 240n 0 240.1n 1.8 280n 1.8 280.1n 0 320n 0 320.1n 1.8)
-Vcode1 code1 0 pwl(0 0 120n 0 120.1n 1.8 {carry1} 1.8 {carry1+1e-10} 0 280n 0 280.1n 1.8)
+Vcode0 code0 0 pwl(0 0 60n 0 60.1n 1.8 90n 1.8 90.1n 0 120n 0 120.1n 1.8 {carry0} 1.8 {carry0+1e-10} 0
++ 180n 0 180.1n 1.8 210n 1.8 210.1n 0 240n 0 240.1n 1.8)
+Vcode1 code1 0 pwl(0 0 90n 0 90.1n 1.8 {carry1} 1.8 {carry1+1e-10} 0 210n 0 210.1n 1.8)
 Vcode2 code2 0 pwl(0 0 {code2_rise} 0 {code2_rise+1e-10} 1.8)
 
 .subckt fake_bit drain middle gate_upper gate_lower body well
@@ -50,4 +50,4 @@ Vshunt_mid shunt_mid 0 0
 .ends
 Xstage fake_stage
 
-.tran 25p 360n 0 25p
+.tran 25p 270n 0 25p

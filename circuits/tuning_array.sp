@@ -5,7 +5,7 @@
 .param unit_w=12.8 unit_l=12.8 fixed_l=10.4
 
 * FIXED PART
-* Eight cells of the unit width and fixed_l, 2.20 pF, bottom plates on vss
+* Eight cells of the unit width and fixed_l, 2.20 pF, with the bottom plates on vss
 XCF1 cold vss sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={fixed_l}
 XCF2 cold vss sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={fixed_l}
 XCF3 cold vss sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={fixed_l}
@@ -40,10 +40,10 @@ XC0LD bit0_gate_lower bit0_middle sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7
 XC0LS bit0_gate_lower vss sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7
 XR0GU code0 bit0_gate_upper vss sky130_fd_pr__res_xhigh_po_2p85 l=4.67 $ 3.39k
 XR0GL code0 bit0_gate_lower vss sky130_fd_pr__res_xhigh_po_2p85 l=4.67
-XR0D bit0_drain drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8 $ 50k
+XR0D bit0_drain drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8 $ 50k, pulls an off pair back to its hub within a hold
 XR0M bit0_middle drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8
-XR0B bit0_body vss vss sky130_fd_pr__res_xhigh_po_0p35 l=68 $ 500k
-XR0W bit0_well well_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=5.4 $ 40k
+XR0B bit0_body vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1.4 $ 10k
+XR0W bit0_well well_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=5.4 $ 40k, holds the well while its body shifts
 XD0PW bit0_body bit0_well sky130_fd_pr__model__parasitic__diode_pw2dn area=404 perim=80.4
 XD0DN vss bit0_well sky130_fd_pr__model__parasitic__diode_ps2dn area=528 perim=91.9
 XC0D vss code0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, keeps gate RF off the buffer
@@ -62,7 +62,7 @@ XR1GU code1 bit1_gate_upper vss sky130_fd_pr__res_xhigh_po_2p85 l=2.30 $ 1.70k
 XR1GL code1 bit1_gate_lower vss sky130_fd_pr__res_xhigh_po_2p85 l=2.30
 XR1D bit1_drain drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8
 XR1M bit1_middle drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8
-XR1B bit1_body vss vss sky130_fd_pr__res_xhigh_po_0p35 l=68
+XR1B bit1_body vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1.4
 XR1W bit1_well well_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=5.4
 XD1PW bit1_body bit1_well sky130_fd_pr__model__parasitic__diode_pw2dn area=757 perim=110.1
 XD1DN vss bit1_well sky130_fd_pr__model__parasitic__diode_ps2dn area=923 perim=121.5
@@ -84,11 +84,24 @@ XR2GU code2 bit2_gate_upper vss sky130_fd_pr__res_xhigh_po_2p85 l=1.12 $ 0.85k, 
 XR2GL code2 bit2_gate_lower vss sky130_fd_pr__res_xhigh_po_2p85 l=1.12
 XR2D bit2_drain drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8
 XR2M bit2_middle drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8
-XR2B bit2_body vss vss sky130_fd_pr__res_xhigh_po_0p35 l=68
+XR2B bit2_body vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1.4
 XR2W bit2_well well_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=5.4
 XD2PW bit2_body bit2_well sky130_fd_pr__model__parasitic__diode_pw2dn area=1452 perim=152.4
 XD2DN vss bit2_well sky130_fd_pr__model__parasitic__diode_ps2dn area=1678 perim=163.8
 XC2D vss code2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
+
+* NOTES
+* Both switches of a pair share one p-well in one deep n-well. An off pair's body swings about half of
+* the pair voltage. The deep n-well follows about 0.7 of the body swing through the junction
+* capacitances and sits at 0.4 vdd18, which keeps both well junctions reverse biased over the cycle.
+* Through a 442k well resistor a body's shift pulled its well to within 0.1 V of forward bias and the
+* transient stopped at that body node, so the wells hang on 40k.
+* The body resistors are 10k, not larger. With 500k the body of an off pair ran down to -2.4 V and
+* below at ss (slow_cold), only when the kit's p-well to deep n-well diode was present, and the
+* transient stopped there. 10k costs about 40 uW a pair in RF current.
+* Well diodes follow the drawn wells: the p-well is the n-well ring's opening around both devices and
+* their tap ring, and the deep n-well reaches 1.03 um beyond that opening under the ring, which
+* overhangs it by 0.4 um. The deep n-well junction takes the ring's outer edge.
 
 * WIRE LOADS
 * cold carries the bits' bottom plates (7 units) and 100 um of metal4.

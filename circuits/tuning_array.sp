@@ -42,7 +42,7 @@ XR0GU code0 bit0_gate_upper vss sky130_fd_pr__res_xhigh_po_2p85 l=4.67 $ 3.39k
 XR0GL code0 bit0_gate_lower vss sky130_fd_pr__res_xhigh_po_2p85 l=4.67
 XR0D bit0_drain drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8 $ 50k, pulls an off pair back to its hub within a hold
 XR0M bit0_middle drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8
-XR0B bit0_body vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1.4 $ 10k
+XR0B bit0_body vss vss sky130_fd_pr__res_xhigh_po_0p35 l=0.26 $ 1.7k, see the notes
 XR0W bit0_well well_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=5.4 $ 40k, holds the well while its body shifts
 XD0PW bit0_body bit0_well sky130_fd_pr__model__parasitic__diode_pw2dn area=404 perim=80.4
 XD0DN vss bit0_well sky130_fd_pr__model__parasitic__diode_ps2dn area=528 perim=91.9
@@ -62,7 +62,7 @@ XR1GU code1 bit1_gate_upper vss sky130_fd_pr__res_xhigh_po_2p85 l=2.30 $ 1.70k
 XR1GL code1 bit1_gate_lower vss sky130_fd_pr__res_xhigh_po_2p85 l=2.30
 XR1D bit1_drain drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8
 XR1M bit1_middle drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8
-XR1B bit1_body vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1.4
+XR1B bit1_body vss vss sky130_fd_pr__res_xhigh_po_0p35 l=0.26
 XR1W bit1_well well_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=5.4
 XD1PW bit1_body bit1_well sky130_fd_pr__model__parasitic__diode_pw2dn area=757 perim=110.1
 XD1DN vss bit1_well sky130_fd_pr__model__parasitic__diode_ps2dn area=923 perim=121.5
@@ -84,7 +84,7 @@ XR2GU code2 bit2_gate_upper vss sky130_fd_pr__res_xhigh_po_2p85 l=1.12 $ 0.85k, 
 XR2GL code2 bit2_gate_lower vss sky130_fd_pr__res_xhigh_po_2p85 l=1.12
 XR2D bit2_drain drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8
 XR2M bit2_middle drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8
-XR2B bit2_body vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1.4
+XR2B bit2_body vss vss sky130_fd_pr__res_xhigh_po_0p35 l=0.26
 XR2W bit2_well well_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=5.4
 XD2PW bit2_body bit2_well sky130_fd_pr__model__parasitic__diode_pw2dn area=1452 perim=152.4
 XD2DN vss bit2_well sky130_fd_pr__model__parasitic__diode_ps2dn area=1678 perim=163.8
@@ -96,9 +96,12 @@ XC2D vss code2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
 * capacitances and sits at 0.4 vdd18, which keeps both well junctions reverse biased over the cycle.
 * Through a 442k well resistor a body's shift pulled its well to within 0.1 V of forward bias and the
 * transient stopped at that body node, so the wells hang on 40k.
-* The body resistors are 10k, not larger. With 500k the body of an off pair ran down to -2.4 V and
-* below at ss (slow_cold), only when the kit's p-well to deep n-well diode was present, and the
-* transient stopped there. 10k costs about 40 uW a pair in RF current.
+* Each body is held near vss through 1.7k. The kit's p-well diode carries a series resistance of
+* about 1e-12 ohm, which leaves ngspice a current resolution near 1e-4 A at the body (an operating
+* point of the two well diodes alone reads the source current in steps of 2.4e-4 A). Through 500k or
+* 10k an off body drifted to -1.6 V and below at slow_hot and slow_cold, and the transient stopped.
+* The 1.7k bounds that error to about 0.2 V. Its RF current costs about 0.1 mW a pair and is in
+* every figure.
 * Well diodes follow the drawn wells: the p-well is the n-well ring's opening around both devices and
 * their tap ring, and the deep n-well reaches 1.03 um beyond that opening under the ring, which
 * overhangs it by 0.4 um. The deep n-well junction takes the ring's outer edge.

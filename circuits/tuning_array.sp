@@ -98,10 +98,10 @@ XC2D vss code2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
 * transient stopped at that body node, so the wells hang on 40k.
 * Each body is held near vss through 1.7k. The kit's p-well diode carries a series resistance of
 * about 1e-12 ohm, which leaves ngspice a current resolution near 1e-4 A at the body (an operating
-* point of the two well diodes alone reads the source current in steps of 2.4e-4 A). Through 500k or
-* 10k an off body drifted to -1.6 V and below at slow_hot and slow_cold, and the transient stopped.
-* The 1.7k bounds that error to about 0.2 V. Its RF current costs about 0.1 mW a pair and is in
-* every figure.
+* point of the two well diodes alone reads the source current in steps of 2.4e-4 A). An off body
+* drifted to -1.6 V through 10k at slow_hot, and to -2.4 V through 500k at slow_cold, where the
+* transient then stopped. The 1.7k bounds that error to about 0.2 V. Its RF current costs about
+* 0.1 mW a pair and is in every figure.
 * Well diodes follow the drawn wells: the p-well is the n-well ring's opening around both devices and
 * their tap ring, and the deep n-well reaches 1.03 um beyond that opening under the ring, which
 * overhangs it by 0.4 um. The deep n-well junction takes the ring's outer edge.

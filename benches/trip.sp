@@ -1,15 +1,14 @@
 * trip: detector and comparator trip point on the class-E chain at a fixed code, vstore rising slowly through the trip
 
 * CODE AND RAMP
-* Picked per corner from vdd18 (1.8 at tt, 1.71 at both slow corners, 1.89 at fast_cold), because
-* the rows run every corner at vdd = 2.0 and ngspice has no temperature in a .param. vstore rises
-* by ramp_span from ramp_start, about 0.05 dB of port power a clock.
-.param code=7
-.param ramp_start={vdd - (vdd18 > 1.85 ? 0.2 : (vdd18 > 1.75 ? 0.1 : 0.05))}
-.param ramp_span=0.25
+* vstore rises by ramp_span over 440 ns, about 0.05 dB of port power a clock, from a start picked
+* per corner. The rows run every corner at vdd = 2.0, so the start is told apart by vdd18 (1.8 at
+* tt, 1.71 at both slow corners, 1.89 at fast_cold) and by the temperature, which ngspice gives to
+* a B source but not to a .param.
+.param code=7 ramp_span=0.25
 
 * SUPPLIES
-Vstore store_ideal 0 pwl(0 {ramp_start} 90n {ramp_start} 530n {ramp_start+ramp_span})
+Bstore store_ideal 0 V = {vdd} - (vdd18 > 1.85 ? 0.2 : (vdd18 > 1.75 ? 0.22 : (temper > 25 ? 0.1 : 0.29))) + ramp_span*min(max(time - 90n, 0)/440n, 1)
 Rstore_esr store_ideal vstore 0.1
 Vrail rail18 0 {vdd18}
 Rrail rail18 vdd18 0.5

@@ -12,8 +12,8 @@ XCbias bias vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * A resistively loaded cascoded pair, always on, keeps the StrongARM's kick off det and rep. The
 * strobe pulls pre_p and pre_n down by about 0.6 V, and without the cascodes that step reached det
 * through the pair's gate-drain overlap. The loads recover both within a few nanoseconds.
-XMpre_inp cascode_n inp tail_pre vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; W*L = 4 um2 for offset
-XMpre_inn cascode_p inn tail_pre vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpre_inp cascode_n inp tail_pre vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; W*L = 8 um2 for offset
+XMpre_inn cascode_p inn tail_pre vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMcascode_n pre_n vdd18 cascode_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMcascode_p pre_p vdd18 cascode_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRload_p vdd18 pre_p vss sky130_fd_pr__res_xhigh_po_0p69 l=20   ; about 30 kohm

@@ -76,18 +76,23 @@ XMfollow_det vdd18 gate_det peak peak sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.6
 XMfollow_rep vdd18 gate_rep peak_rep peak_rep sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * WELLS
-* Each follower's p-well is its source. The p-well holds the 4-finger follower and its tap ring,
-* about 6 by 6 um. The deep n-well reaches 1.03 um beyond it under the n-well ring, and the ring
-* another 0.4 um outside, so the junction to the substrate is about 8.9 um square. Both deep
-* n-wells sit on vdd18, above every p-well voltage, so neither junction conducts.
-XDwell_det peak vdd18 sky130_fd_pr__model__parasitic__diode_pw2dn area=36 perim=24
-XDdeep_det vss vdd18 sky130_fd_pr__model__parasitic__diode_ps2dn area=79 perim=35.5
-XDwell_rep peak_rep vdd18 sky130_fd_pr__model__parasitic__diode_pw2dn area=36 perim=24
-XDdeep_rep vss vdd18 sky130_fd_pr__model__parasitic__diode_ps2dn area=79 perim=35.5
+* Each follower's p-well is its source. The p-well holds the follower and its tap ring, about 6 by
+* 6 um. The deep n-well reaches 1.03 um beyond it under the n-well ring, and the ring another
+* 0.4 um outside, so the junction to the substrate is about 8.9 um square.
+* The deep n-wells are tied to their own p-wells, so the p-well junction carries no voltage and the
+* substrate junction is reverse biased by the hold voltage. On vdd18, the kit's pw2dn model drew
+* about 0.9 uA from an anode carrying 6.5 mV of carrier ripple, which lifted det by 55 mV at slow_cold.
+XDwell_det peak peak sky130_fd_pr__model__parasitic__diode_pw2dn area=36 perim=24
+XDdeep_det vss peak sky130_fd_pr__model__parasitic__diode_ps2dn area=79 perim=35.5
+XDwell_rep peak_rep peak_rep sky130_fd_pr__model__parasitic__diode_pw2dn area=36 perim=24
+XDdeep_rep vss peak_rep sky130_fd_pr__model__parasitic__diode_ps2dn area=79 perim=35.5
 
 * HOLD AND SINKS
-XChold peak vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10        ; 205 fF, sets ripple with the sink
-XChold_rep peak_rep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* The follower's gate-source capacitance couples the gate swing onto the hold node, and its
+* channel charge pumps the node up at each RF peak. Neither reaches the replica, and with 205 fF
+* they moved the trip by 0.5 dB between corners. About 1 pF keeps both small against the sink.
+XChold peak vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   ; about 1 pF
+XChold_rep peak_rep vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XMsink peak bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Ten units put the replica near the follower's peak current density. The
 * count slightly over-cancels the PTAT offset, which trims the slow_cold shift.
@@ -135,7 +140,7 @@ XMdrive_n discharge pulse_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15
 * The pulse grounds the hold node. A retrigger can leave the port 3 dB below the level that the node
 * holds, and a limited sink left the node above the target at the code-0 strobe. Charging back from
 * ground can leave det low at that first strobe, which at worst locks one code higher.
-XMreset_switch peak discharge vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMreset_switch peak discharge vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; wide enough to empty the 1 pF hold well within the pulse
 
 * OPERATING POINT
 * Nodes reached only through res_xhigh_po or gates can settle on a false operating point far beyond

@@ -9,12 +9,13 @@ Cwire_bias bias_gate vss 3f   ; about 60 um of route to the mirrors
 
 * REFERENCE LADDER
 * Each follower gate returns to its own tap through a resistor that carries no current, so only the
-* ladder ratio sets the trip. Taps are 18 and 12 of 20 units of 0.7 kohm (about 120 uA from vref),
-* drawn as three resistors of 2, 6 and 12 units. The detector gate rectifies part of the port swing
+* ladder ratio sets the trip. Taps are 18.36 and 12 of 20.36 units of 0.7 kohm (about 115 uA from
+* vref), drawn as three resistors of 2, 6.36 and 12 units, the middle one trimmed to centre the trip
+* at tt and slow_cold in the trip bench. The detector gate rectifies part of the port swing
 * into its tap, and a stiff ladder lets the tap recover within a nanosecond after a power step. A
 * 7 kohm ladder with 3.3 pF taps has a time constant near 100 ns.
 XRladder_top    vref          gate_rep_bias vss sky130_fd_pr__res_high_po_5p73 l=25     ; 2 units
-XRladder_middle gate_rep_bias gate_det_bias vss sky130_fd_pr__res_high_po_5p73 l=75     ; 6 units
+XRladder_middle gate_rep_bias gate_det_bias vss sky130_fd_pr__res_high_po_5p73 l=79.5   ; 6.36 units
 XRladder_bottom gate_det_bias vss           vss sky130_fd_pr__res_high_po_5p73 l=150    ; 12 units
 XCrep_bias gate_rep_bias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCdet_bias gate_det_bias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -2,7 +2,7 @@
 .subckt comparator inp inn clk reached vdd18 vss
 
 * PREAMPLIFIER BIAS
-XRbias vdd18 bias vss sky130_fd_pr__res_xhigh_po_0p35 l=40   ; about 10 uA
+XRbias vdd18 bias vss sky130_fd_pr__res_xhigh_po_0p35 l=40   ; a few uA, doubled into the tail
 XMbias bias bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMtail_pre1 tail_pre bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMtail_pre2 tail_pre bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -16,7 +16,7 @@ XMpre_inp cascode_n inp tail_pre vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32
 XMpre_inn cascode_p inn tail_pre vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMcascode_n pre_n vdd18 cascode_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMcascode_p pre_p vdd18 cascode_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRload_p vdd18 pre_p vss sky130_fd_pr__res_xhigh_po_0p69 l=20   ; about 30 kohm
+XRload_p vdd18 pre_p vss sky130_fd_pr__res_xhigh_po_0p69 l=20   ; about 0.2 V drop at tt
 XRload_n vdd18 pre_n vss sky130_fd_pr__res_xhigh_po_0p69 l=20
 Cwire_inp inp vss 2f   ; 40 um from the detector
 Cwire_inn inn vss 2f
@@ -58,8 +58,8 @@ XMclr_p1 clr_stack win_n vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 
 XMclr_p2 reached held_b clr_stack vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OPERATING POINT
-* bias is reached from the rail only through res_xhigh_po, which can settle the operating point on
-* a false branch far beyond the rails.
+* bias, pre_p and pre_n hang from the rail on res_xhigh_po, whose false operating point can sit far
+* beyond the rails.
 .nodeset v(bias)=0.6 v(tail_pre)=0.25 v(pre_p)=1.5 v(pre_n)=1.5
 
 .ends comparator

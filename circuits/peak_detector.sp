@@ -72,7 +72,7 @@ Cwire_gate_rep gate_rep vss 1f
 * FOLLOWERS
 * Wide and short so that the peak current stays near weak inversion. Each sits
 * in its own p-well in deep n-well with the body on its source, which lifts
-* det and rep by about 0.2 V into the comparator's fast range.
+* det and rep by about 0.2 V into the preamplifier's input range.
 XMfollow_det vdd18 gate_det peak peak sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; W*L = 4 um2
 XMfollow_rep vdd18 gate_rep peak_rep peak_rep sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
@@ -89,14 +89,13 @@ XDwell_rep peak_rep peak_rep sky130_fd_pr__model__parasitic__diode_pw2dn area=36
 XDdeep_rep vss peak_rep sky130_fd_pr__model__parasitic__diode_ps2dn area=79 perim=35.5
 
 * HOLD AND SINKS
-* The follower's gate-source capacitance couples the gate swing onto the hold node, and its
-* channel charge pumps the node up at each RF peak. Neither reaches the replica, and with 205 fF
-* they moved the trip by 0.5 dB between corners. About 1 pF keeps both small against the sink.
+* The follower's gate-source capacitance couples the gate swing onto the hold node, which the
+* replica never sees. With 205 fF that was about 45 mV of carrier ripple, and about 1 pF cuts it
+* to 15 mV.
 XChold peak vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   ; about 1 pF
 XChold_rep peak_rep vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XMsink peak bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Ten units put the replica near the follower's peak current density. The
-* count slightly over-cancels the PTAT offset, which trims the slow_cold shift.
+* Ten units put the replica near the follower's peak current density.
 XMsink_rep1 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMsink_rep2 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMsink_rep3 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

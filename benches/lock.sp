@@ -9,7 +9,6 @@ Vstore store_ideal 0 pwl(0 {vlow} 300n {vlow} 360n {vdd})
 Rstore_esr store_ideal vstore 0.1
 Vrail rail18 0 {vdd18}
 Rrail rail18 vdd18 0.5
-Vvss vss 0 0
 
 * CLOCK AND CONTROL
 * clk rises at every multiple of 20 ns, where the comparator strobes; triggers are launched on falling edges
@@ -46,9 +45,11 @@ Rtrig trig_src trigger 1k
 Ctrig trigger 0 100f
 
 * DUT AND LOAD
-Xdut rf_in rf_en ant vstore vdd18 vss clk trigger rst_n vref locked code0 code1 code2 azutune
-Rload ant vss 50
-Cload_locked locked vss 100f
+* The ground is node 0 itself. Behind a 0 V source the kit's well diodes, whose series resistance
+* scales to about 1e-12 ohm, stopped the transient on a source branch (timestep too small).
+Xdut rf_in rf_en ant vstore vdd18 0 clk trigger rst_n vref locked code0 code1 code2 azutune
+Rload ant 0 50
+Cload_locked locked 0 100f
 
 .param vref=1.64
 .tran 25p 1140n 0 25p

@@ -12,7 +12,6 @@ Bstore store_ideal 0 V = {vdd} - (vdd18 > 1.85 ? 0.15 : (vdd18 > 1.75 ? 0.26 : (
 Rstore_esr store_ideal vstore 0.1
 Vrail rail18 0 {vdd18}
 Rrail rail18 vdd18 0.5
-Vvss vss 0 0
 
 * STIMULUS
 * clk stays low, with the comparator precharged, until the first strobe at 90 ns, so both
@@ -32,28 +31,30 @@ Rref_copy vref_copy_src vref_copy 100
 Vbit0 bit0 0 {vdd18*(code-2*floor(code/2))}
 Vbit1 bit1 0 {vdd18*floor((code-4*floor(code/4))/2)}
 Vbit2 bit2 0 {vdd18*floor(code/4)}
-Xcode0 bit0 vss vss vdd18 vdd18 code0 sky130_fd_sc_hd__buf_8
-Xcode1 bit1 vss vss vdd18 vdd18 code1 sky130_fd_sc_hd__buf_8
-Xcode2 bit2 vss vss vdd18 vdd18 code2 sky130_fd_sc_hd__buf_8
-Xclear vss vss vss vdd18 vdd18 clear sky130_fd_sc_hd__buf_2
+Xcode0 bit0 0 0 vdd18 vdd18 code0 sky130_fd_sc_hd__buf_8
+Xcode1 bit1 0 0 vdd18 vdd18 code1 sky130_fd_sc_hd__buf_8
+Xcode2 bit2 0 0 vdd18 vdd18 code2 sky130_fd_sc_hd__buf_8
+Xclear 0 0 0 vdd18 vdd18 clear sky130_fd_sc_hd__buf_2
 
 * DUT
-Xpredriver rf_in rf_en gate vdd18 vss predriver
-Xstage gate drain vdd18 vss class_e_stage
-Xtransformer drain vstore sec vss transformer
-Xarray sec out code0 code1 code2 vdd18 vss tuning_array
-Xfilter out ant vss output_filter
-Xdetector ant vref clear det rep vdd18 vss peak_detector
-Xcomparator det rep clk reached vdd18 vss comparator
-Xlatch_load reached vss vss vdd18 vdd18 reached_buffered sky130_fd_sc_hd__buf_2
-Rload ant vss 50
+* The ground is node 0 itself. Behind a 0 V source the kit's well diodes, whose series resistance
+* scales to about 1e-12 ohm, stopped the transient on a source branch (timestep too small).
+Xpredriver rf_in rf_en gate vdd18 0 predriver
+Xstage gate drain vdd18 0 class_e_stage
+Xtransformer drain vstore sec cold transformer
+Xarray cold code0 code1 code2 vdd18 0 tuning_array
+Xfilter sec ant 0 output_filter
+Xdetector ant vref clear det rep vdd18 0 peak_detector
+Xcomparator det rep clk reached vdd18 0 comparator
+Xlatch_load reached 0 0 vdd18 vdd18 reached_buffered sky130_fd_sc_hd__buf_2
+Rload ant 0 50
 
 * KICK REFERENCE
 * A second detector on the same port, loaded by a comparator that is never strobed, so its det and
 * rep see the same static input capacitance and no kick. It has its own vref source, so the DUT's
 * reference drop is unchanged.
-Xdetector_copy ant vref_copy clear det_copy rep_copy vdd18 vss peak_detector
-Xcomparator_copy det_copy rep_copy vss reached_copy vdd18 vss comparator
+Xdetector_copy ant vref_copy clear det_copy rep_copy vdd18 0 peak_detector
+Xcomparator_copy det_copy rep_copy 0 reached_copy vdd18 0 comparator
 
 * nominal reference, untrimmed at every corner
 .param vref=1.64

@@ -213,3 +213,74 @@ that it includes.
      - breaks ``power_typical``
      - The trip's systematic shift is held to 0.1 dB at tt.
      - trip bench row ``trip_shift_typical``
+
+Review of the changed output network and loop timing
+----------------------------------------------------
+
+The secondary loop was moved to 25 ohm (the output filter matches the 50 ohm port to 25 ohm, the
+secondary winding is halved and the array capacitances doubled), the array was moved to the
+grounded end of the secondary with bootstrapped gates and its well diodes, and the counter clock was
+taken through eight kit delay buffers. One reviewer read only the specification and the changed
+plan and worked cases by hand, with an ideal-switch class-E deck and kit decks of one bit-0 pair,
+its gate network and the delay chain. The last column gives the transistor-level figures that
+answer each case, from ``signoff sim`` runs of the codes bench at every corner and supply on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 14 26 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With Q = 15 on every part, the 25 ohm T loses 1.5 dB at f0, against the 0.29 dB budget,
+       and its input reads 28.2+j4.9 ohm.
+     - breaks the power budget
+     - None needed on transistors. The lock bench reads 46.5 % drain efficiency and 39.1 mW from
+       both rails at tt and 2.3 V, and code 7 gives 12.06 dBm at slow_hot and 2.0 V.
+     - ``efficiency_typical``, ``efficiency_stretch``, ``top_code_power``
+   * - 2
+     - The T rejects 30.3 dB at 2f0 and 24.6 dB at 3f0, and an ideal switch gives -27.4 to
+       -27.8 dBc of second harmonic at code 0.
+     - breaks the harmonics budget
+     - Not seen on transistors: the worst harmonics are -36.4 and -39.7 dBc (fast_cold).
+     - ``harmonic2``, ``harmonic3`` (every code and corner)
+   * - 3
+     - The 25 ohm loop gives a drain-level parallel L of 21 to 23 nH on every code, so with
+       0.7 pF of shunt capacitance the drain peak at 2.6 V is 11.3 to 12.4 V, and more shunt
+       capacitance costs code 7 its margin at slow_hot.
+     - breaks ``drain_peak`` or ``top_code_power``
+     - Not seen on transistors: 9.92 V at fast_cold and 2.6 V, and 12.06 dBm for code 7 at
+       slow_hot and 2.0 V.
+     - ``drain_peak``, ``top_code_power``
+   * - 4
+     - An off pair holds only 0.68 of the array voltage, so each off bit still adds about
+       0.3 of its capacitance and code 0 reaches 13.3 dBm at 2.6 V.
+     - breaks ``bottom_code_power``
+     - The array was sized on transistors with the off pairs in place (0.336 pF unit, 2.2 pF fixed
+       part). Code 0 gives 11.29 dBm at fast_cold and 2.6 V.
+     - ``bottom_code_power``
+   * - 5
+     - With binary weights the steps fall from about 0.93 dB at code 0 to 0.22 dB at the top.
+     - breaks ``step_size`` and ``lock_step``
+     - The largest step is 0.63 dB, but the step into the locking code at slow_cold and 2.3 V is
+       0.63 dB, above its 0.6 dB budget. Listed as missed.
+     - ``step_size``, ``lock_step``
+   * - 6
+     - The upper off switch holds 1.74 V, the shared p-well swings -0.98 to +0.67 V, and the
+       switches' own n+ junctions are forward biased on the troughs, at fast_cold and 2.6 V.
+     - breaks the array voltage budgets
+     - Not fixed: an off switch holds up to 1.41 V (slow_hot, 2.6 V) and an on gate sits at the
+       1.89 V rail at fast_cold. Both are listed as missed. The well junctions stay reverse
+       biased (at worst -0.05 V). The switches' own junctions have no row yet, which is listed.
+     - ``array_switch_voltage``, ``array_device_voltage``, ``well_forward_bias``
+   * - 7
+     - A switch is only half off 1.1 ns after its line falls, so the 3 to 4 carry passes near
+       code 4.4 rather than code 0.
+     - minor
+     - None needed: the carry overshoot is at most 0.097 dB and the port settles within 9.0 ns of
+       any code edge.
+     - ``carry_overshoot``, ``settling``

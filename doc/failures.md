@@ -38,3 +38,22 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **The kit's dlygate4sd3 is faster at ss than at tt.** Four in a row took 1.51 ns at tt and 1.02 ns at slow_cold, so a clock delay built from them would shrink where the code needs it least. Fix: the counter clock runs through eight clkdlybuf4s50 cells, 2.4 ns at fast_cold, 3.1 ns at tt and 4.2 ns at slow_cold (power_control alone, `signoff sim` at each corner).
 - **The lock bench stopped at 37 ns at tt (2.0 and 2.3 V) and at 614 ns at 2.6 V,** with a timestep too small at the branch of the code DAC, once the array and the detector carried their well diodes. The kit's p-well and deep n-well diodes have about 2.5e-12 ohm of series resistance (rs of 9e-10 over an area in um^2), so their currents converge only in coarse steps, and the first 160 ns of the lock bench took 142k Newton iterations where the first cut took 71k. Fix: abstol 1e-10, vntol 1e-5 and chgtol 1e-13, and `set xtrtol=7`, which undoes the XSPICE default of trtol = 1 for the whole circuit. The same 160 ns then took 63k iterations and 141 s, against 149 s for the first cut.
 - **Scratch decks run without the sign-off start-up file ignored the kit's scale option.** Without `set ngbehavior=hsa` every device was read in metres, and timing and convergence differed from the sign-off runs. Fix: scratch runs point SPICE_USERINIT_DIR at the start-up file that `signoff sim` writes.
+
+## Array at the grounded end
+
+- **A body stopped the transient at 101 ns.** Through a 442k well resistor a body's rectified shift pulled its deep n-well to within 0.1 V of forward bias. Fix: each deep n-well hangs on 40k from a hub at 0.4 vdd18.
+- **Runs stopped at 21.6 ns on a code source branch once both well diodes were in.** The kit diodes' series resistance of about 2.5e-12 ohm leaves the roundoff on whatever source branch is nearest. Fix: every bench grounds the circuit on node 0 itself, with no 0 V source.
+- **Off bodies ran away.** With pw2dn present an off body reached -2.4 V through 500k at slow_cold (the transient then stopped) and -1.6 V through 10k at slow_hot. An operating point of the two well diodes alone reads the source current in steps of 2.4e-4 A, so ngspice cannot resolve the body current. Fix: bodies on 1.7k to vss, which bounds the error to about 0.2 V at about 0.1 mW of RF loss a pair.
+- **First retunes of the array.** A 0.30 pF unit with a 2.34 pF fixed part gave 11.92 dBm at code 7 (tt, 2.0 V) and 11.68 dBm at code 0 (tt, 2.6 V), too narrow. A 0.42 pF unit with 2.0 pF gave a 0.75 dB step. Fix: a fit of power against capacitance from both, which gave the 0.336 pF unit and the 2.2 pF fixed part.
+- **Measure bugs caught by the known-answer tests.** A local vector named `drain` hid v(drain), so the drain peak read 0.03 V. `$bit` expanded empty in nested control blocks. The bit 2 edge crossed half rail 4.3 ns after its code edge at slow_hot, outside a 4 ns window. Fix: renamed locals, a numeric bit index and a 10 ns window.
+- **Not fixed.** The step into the locking code is 0.63 dB at slow_cold and 2.3 V. The upper off switch takes about 60 % of the pair voltage (1.41 V at slow_hot, 2.6 V). Bit 2's gate reaches 63 % only 6.3 ns after its line rises, because the code line itself is slow behind its driver.
+
+## Detector and comparator
+
+- **Preamplifier without cascodes.** The strobe pulled its outputs from 1.52 to 0.86 V, and det moved about 20 mV through the input pair's gate-drain capacitance. Fix: cascodes with their gates on vdd18.
+- **The detector's p-well diode drew microamperes in transient.** With the deep n-wells on vdd18 the kit's pw2dn model drew 0.9 uA (3.8 uA at slow_hot) of DC current under carrier ripple, though its operating point shows 1 pA, and det moved by about 55 mV. Fix: each deep n-well is tied to its own p-well, the follower's source.
+- **Hold node ran to the rail at slow_cold** when the sinks were cut to 0.74 uA, for the same reason. Fix as above.
+- **Trip spread of 0.47 dB between corners with 205 fF holds.** The follower coupled about 45 mV of carrier ripple onto the hold node. Fix: 1 pF holds and a wider reset switch, which brought the spread to 0.17 dB in detector-only runs.
+- **Doubling the bias current** brought tt and slow_cold together but pushed slow_hot and fast_cold 0.36 dB apart. Rejected.
+- **The trip bench's first ramps started above the trip** at slow_cold and slow_hot, so the first strobe already reported reached. Fix: a ramp start per corner. A `.param` cannot read the temperature, so the start is a B source of vdd18 and `temper`.
+- **Not fixed.** The trip shift at fast_cold was +0.48 dB on the first cut's chain. In 30 scratch mismatch samples at slow_cold (seeds 101 to 130) the trip spread with a sigma of about 0.30 dB, 20 were within 0.5 dB, 5 never reached the trip within the ramp, and 2 started from a false operating point with the hold node at 2.06 V. The spread sits on det (about 23 mV between samples) and none of the matched pairs checked explains it.

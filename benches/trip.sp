@@ -8,7 +8,7 @@
 .param code=7 ramp_span=0.25
 
 * SUPPLIES
-Bstore store_ideal 0 V = {vdd} - (vdd18 > 1.85 ? 0.15 : (vdd18 > 1.75 ? 0.26 : (temper > 25 ? 0.2 : 0.38))) + ramp_span*min(max(time - 90n, 0)/440n, 1)
+Bstore store_ideal 0 V = {vdd} - (vdd18 > 1.85 ? 0.08 : (vdd18 > 1.75 ? 0.26 : (temper > 25 ? 0.2 : 0.33))) + ramp_span*min(max(time - 90n, 0)/440n, 1)
 Rstore_esr store_ideal vstore 0.1
 Vrail rail18 0 {vdd18}
 Rrail rail18 vdd18 0.5

@@ -10,12 +10,17 @@ Regulator-less CMOS Power Amplifier for Wireless Sensor Communications* (Wesson 
 and III.
 
 ```
- rf_in, rf_en --> predriver --> class_e_stage -- drain --> transformer -- sec --> tuning_array --> output_filter --> ant --> 50 ohm
-                  (vdd18)       (switch, cascode,          (Lp = feed,              ^ code[2:0]   (T low-pass,      |
-                                 shunt MIM)                 vstore)                 |              2f0 trap)        v
- clk, trigger, rst_n, rf_en --> power_control (RTL) <-- reached -- comparator <-- det, rep -- peak_detector <-- vref
-                                 |  `-- clear -------------------------------------------> (hold reset)
-                                 `--> locked, code[2:0]
+ rf_in, rf_en --> predriver --> class_e_stage -- drain --> transformer -- sec -------> output_filter --> ant --> 50 ohm
+                  (vdd18)       (switch, cascode,          (Lp = feed,     |           (T low-pass,       |
+                                 shunt MIM)                 vstore)       cold          25 to 50 ohm,     |
+                                                                           |            2f0 trap)         |
+                                                       code[2:0] --> tuning_array --> vss                 |
+                                                                                                          v
+ clk -----------------------> comparator <-- det, rep -- peak_detector <-------------------------------- ant, vref
+  |                               | reached                    ^ clear (hold reset)
+  `--> delay buffers --> power_control (RTL) ------------------'
+ trigger, rst_n, rf_en --^        |
+                                  `--> locked, code[2:0]
 ```
 
 ## Results
@@ -74,32 +79,45 @@ high until locked rises. A trigger while rf_en is low is ignored.
 
 ## Normal operation
 
-After rst_n the code is 0 (lowest power) and locked is low. The first rising clk edge after a trigger
-rises captures it, returns the code to 0, starts a search and raises `clear` for one period. From the
-rise of `clear` the detector grounds its hold node for about 5.6 ns, past the port's settling. The
-comparator strobes on each falling edge and its latch holds `reached` until the next strobe. On the
-next rising edge the counter locks if reached is high or the code is 7, and otherwise counts up. Each
-code bit turns off at once and turns on about 0.7 ns later, so a carry never passes through a higher
-code. A trigger during a search restarts it. Code 7 is judged 8 edges after the capture, so a lock
-comes at most 8.5 clocks after the trigger.
+After rst_n the code is 0 (lowest power) and locked is low. The comparator precharges while clk is
+low and strobes on each rising edge, and its latch holds `reached` until the next strobe. The
+counter runs on clk delayed by eight kit delay buffers (2.4 ns at fast_cold, 3.1 ns at tt, 4.2 ns
+at slow_cold), so it reads a settled latch. The first delayed edge after a trigger rises captures
+it, returns the code to 0, starts a search and raises `clear` for one period. From the rise of
+`clear` the detector grounds its hold node for about 5.6 ns. On each later delayed edge the counter
+locks if reached is high or the code is 7, and otherwise counts up. Each code bit turns off about
+0.4 ns after the counter edge and turns on about 1 ns later still, so a carry never passes through
+a higher code. A code is judged about 15 ns after it changes. A trigger during a search restarts
+it. Code 7 is judged by the eighth strobe after the capture, so a lock comes about 8.7 clocks after
+a trigger launched on a falling edge.
 
-The stage is a parallel-circuit class-E. A 600 um thin-oxide switch sits under a 1200 um thick-oxide
-cascode whose gate is on vdd18. The transformer's 15 nH primary is the feed, and its coupling of 0.7
-leaves about 7 nH of leakage in series with the array, which evens out the array's steps. The array
-has a fixed 1.29 pF and bits of 0.15, 0.30 and 0.60 pF, each a stacked pair of switches in its own deep
-n-well. The T low-pass after the array has a second-harmonic trap in its shunt arm.
+The stage is a parallel-circuit class-E. A 600 um thin-oxide switch sits under a 1200 um
+thick-oxide cascode whose gate is on vdd18. The transformer's 15 nH primary is the feed. Its 6.8 nH
+secondary (k = 0.7) drives the output filter from its hot end, and its cold end returns to vss
+through the tuning array. The filter is a 90 degree T that presents 25 ohm to the secondary loop
+for the 50 ohm port, with a second-harmonic trap in its shunt arm. The low loop resistance keeps the
+array voltage near 2.2 to 2.4 V at the highest power. The array has a fixed 2.2 pF and bits of 0.34,
+0.67 and 1.34 pF, each a MIM to a node that a stacked pair of nfet_01v8 switches to vss. Both
+switches of a pair share one p-well in one deep n-well, biased at 0.4·vdd18, and each gate is
+bootstrapped to its drain and source so that an off gate follows the RF midpoint.
 
 ## Departures from the plan
 
 - The feed is 15 nH and the shunt MIM 0.5 pF, not 34 nH and 0.45 pF, because the series array
   reflects a shunt capacitance of about Q·G that the plan's network did not count.
-- The detector's hold node decays at 11 to 23 mV/ns, not at most 2 mV/ns. A 2 mV/ns follower could
-  not settle within a clock, so a faster hold node with a two-section ripple filter is used. The
-  ripple at det is 0.06 dB at tt and 0.11 dB at fast_cold.
-- The detector's reset is a 5.6 ns one-shot from `clear`, which power_control raises on every
-  captured trigger, not a 2 ns pulse from the rise of search.
+- The output filter matches the port to 25 ohm, not 50 ohm, and the secondary is halved, so that the
+  array holds about 0.7 of the voltage that a 50 ohm loop gives at the same series Q.
+- The counter's delayed edge comes 2.4 to 4.2 ns after the strobe, not 3 to 5.5 ns, so that the code
+  still changes 14 ns before the next strobe at slow_cold.
+- The detector holds about 1 pF and decays at about 6 mV/ns (its 6 uA sink, by design values), not
+  at most 2 mV/ns. A 2 mV/ns follower could not settle within a clock, so the hold node is reset
+  from `clear` on every captured trigger and a two-section filter takes the ripple.
+- The detector's reset is a 5.6 ns one-shot from `clear`, not a 2 ns pulse from the rise of search.
 - rf_en enters power_control, which holds code 0 and ignores triggers while it is low.
-- The array settles in 19 to 61 ns after a code edge, not 3 ns (listed in `signoff/pending`).
+- The detector's deep n-wells sit on their followers' sources, not on a bias, because on vdd18 the
+  kit's p-well diode model drew microamperes in transient.
+- Each array body returns to vss through 1.7 kohm, because with the kit's well diodes an off body
+  drifted by volts through larger resistors in simulation.
 
 ## Use
 

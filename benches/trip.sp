@@ -1,14 +1,15 @@
 * trip: detector and comparator trip point on the class-E chain at a fixed code, vstore rising slowly through the trip
 
 * CODE AND RAMP
-* vstore rises by ramp_span over 440 ns, about 0.05 dB of port power a clock, from a start picked
-* per corner. The rows run every corner at vdd = 2.0, so the start is told apart by vdd18 (1.8 at
-* tt, 1.71 at both slow corners, 1.89 at fast_cold) and by the temperature, which ngspice gives to
-* a B source but not to a .param.
-.param code=7 ramp_span=0.25
+* vstore rises over 440 ns from a start picked per corner. The rows run every corner at vdd = 2.0,
+* so the start is told apart by vdd18 (1.8 at tt, 1.71 at both slow corners, 1.89 at fast_cold) and
+* by the temperature, which ngspice gives to a B source but not to a .param. The ramp covers about
+* 1.1 dB (0.05 dB a clock), and 2 dB at slow_cold, where the mismatch samples spread the trip by
+* more than that.
+.param code=7 ramp_span=0.25 wide_span=0.45
 
 * SUPPLIES
-Bstore store_ideal 0 V = {vdd} - (vdd18 > 1.85 ? 0.08 : (vdd18 > 1.75 ? 0.26 : (temper > 25 ? 0.2 : 0.33))) + ramp_span*min(max(time - 90n, 0)/440n, 1)
+Bstore store_ideal 0 V = {vdd} - (vdd18 > 1.85 ? 0.08 : (vdd18 > 1.75 ? 0.26 : (temper > 25 ? 0.2 : 0.43))) + (vdd18 < 1.75 && temper < 25 ? wide_span : ramp_span)*min(max(time - 90n, 0)/440n, 1)
 Rstore_esr store_ideal vstore 0.1
 Vrail rail18 0 {vdd18}
 Rrail rail18 vdd18 0.5

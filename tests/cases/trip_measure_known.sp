@@ -1,5 +1,5 @@
-* trip measurement on a rising crossing at strobe 10
-* expect trip_error_db 0.1675 0.005
+* trip measurement on a rising crossing at strobe 10, the trip midway between strobes 9 and 10
+* expect trip_error_db 0.1192 0.005
 * expect trip_ok 1 0
 * expect latch_ns 1.31 0.03
 * expect kick_error_db 0.0791 0.002

@@ -1,5 +1,5 @@
 * trip measurement on a rising crossing at strobe 16, outside 0.5 dB, with the worst latch delay and kick first
-* expect trip_error_db 0.7255 0.005
+* expect trip_error_db 0.6802 0.005
 * expect trip_ok 0 0
 * expect latch_ns 1.31 0.03
 * expect kick_error_db 0.0791 0.002

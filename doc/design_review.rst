@@ -169,8 +169,8 @@ that it includes.
      - The trip bench ramped vstore down at code 6 and read the trip on falling power. At
        slow_cold the port never reached the trip.
      - breaks ``trip_yield``
-     - vstore ramps up at a code chosen for each corner, so the power rises through the trip as in
-       a search.
+     - vstore ramps up at code 7 from a start chosen for each corner (over 2 dB at slow_cold, for the
+       mismatch samples), so the power rises through the trip as in a search.
      - trip bench rows ``trip_shift``, ``trip_shift_slow_cold``, ``trip_shift_typical`` and
        ``trip_yield``
    * - 6

@@ -25,34 +25,46 @@ and III.
 
 ## Results
 
-The figures come from the one clean-clone run of `.ci/run` on commit 3e914ed (2026-12-20), on the
-schematic with junction areas and estimated wire loads. No layout is drawn or extracted yet. The
-first cut does not yet hold the locked power at the typical corner: the loop judges a code before the
-array has settled, and at 2.3 V it locks one or two codes above the target. Every missed or
-unmeasured row is listed with its reason in `signoff/pending`.
+The figures come from the clean-clone run of `.ci/run` on commit f27e4f6 (2026-12-21), on the
+schematic with junction areas, the kit's well diodes and estimated wire loads. No layout is drawn or
+extracted yet. The loop now locks on settled codes at every corner and supply, and holds
+12.05 dBm at tt and 2.3 V. The worst figure of each row over its corners and supplies is given.
+Every missed or unmeasured row is listed with its reason in `signoff/pending`.
 
-| Row | Limit | Result | Where | Status |
+| Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| locked power at 2.3 V, tt | 11.5 to 12.5 dBm | 12.42 and 12.77 dBm | tt, 2.3 V | missed |
-| locked power at 2.0, 2.3, 2.6 V | 11 to 13 dBm | 11.94 to 13.06 dBm | all but fast_cold | missed; fast_cold lock runs stop at their initial timepoint |
-| lock time | at most 9 clocks | at most 8.5 clocks | all but fast_cold | fast_cold not measured |
-| locks, holds, relocks at 2.3 V, tt | 1 | 0 | tt, 2.3 V | missed (relock one code away) |
-| drain efficiency at 2.3 V, tt | at least 25 % | 47.1 % | tt, 2.3 V | met |
-| supply power, both rails, 2.3 V, tt | at most 100 mW | 43.8 mW | tt, 2.3 V | met |
-| drain efficiency, every corner (stretch) | at least 30 % | 39.5 % at slow_hot | all but fast_cold | fast_cold not measured |
+| locked power at 2.3 V, tt | 11.5 to 12.5 dBm | 12.05 to 12.06 dBm | tt, 2.3 V | met |
+| locked power at 2.0, 2.3, 2.6 V | 11 to 13 dBm | 11.64 to 12.87 dBm | every corner | met |
+| lock time | at most 9 clocks | 8.73 clocks | slow_hot, 2.0 V | met |
+| locks, holds, relocks | 1 | 1 | every corner and supply | met |
+| drain efficiency at 2.3 V, tt | at least 25 % | 46.5 % | tt, 2.3 V | met |
+| supply power, both rails, 2.3 V, tt | at most 100 mW | 39.1 mW | tt, 2.3 V | met |
+| drain efficiency, every corner (stretch) | at least 30 % | 40.7 % | slow_hot, 2.6 V | met |
+| idle with rf_en low | 1 | 1 | every corner and supply | met |
 | cascode drain peak at 2.6 V | at most 10.5 V | 9.88 V | fast_cold | met |
-| trip yield at slow_cold, 30 samples | at least 0.96 | 0 | slow_cold | missed (ramp never crosses the trip) |
-| second and third harmonic at the port | at most -30 dBc | -34.0 and -37.2 dBc | every corner | met |
-| largest step between codes | at most 0.75 dB | 0.752 dB | slow_cold, 2.0 V | missed |
-| smallest step between codes | at least 0 dB | -0.11 dB | slow_cold, 2.0 V | missed |
-| step into the locking code at 2.3 V | at most 0.6 dB | 0.52 dB | slow_hot | met |
-| code 7 at slow_hot, 2.0 V | at least 11.95 dBm | 11.82 dBm | slow_hot | missed |
-| code 0 at fast_cold, 2.6 V | at most 11.65 dBm | 11.37 dBm | fast_cold | met |
-| overshoot across the 3 to 4 carry | at most 0.1 dB | 0 dB | every corner | met |
-| array device and junction voltage | at most 1.8 V | 3.63 V | fast_cold, 2.6 V | missed |
-| off array switch voltage | at most 1.2 V | 1.94 V | slow_cold, 2.6 V | missed |
-| trip shift, no mismatch | -0.3 to 0.3 dB | -0.16 (tt), -0.39 (slow_hot), +0.18 (fast_cold) | slow_cold not crossed | missed |
-| idle with rf_en low | 1 | 1 | all but fast_cold | fast_cold not measured |
+| second and third harmonic at the port | at most -30 dBc | -37.1 and -41.3 dBc | fast_cold, 2.0 V | met |
+| largest step between codes | at most 0.75 dB | 0.64 dB | slow_cold, 2.0 V | met |
+| smallest step between codes | at least 0 dB | 0.08 dB | slow_hot, 2.6 V | met |
+| step into the locking code at 2.3 V | at most 0.6 dB | 0.63 dB | slow_cold | missed |
+| code 7 at slow_hot, 2.0 V | at least 11.95 dBm | 12.05 dBm | slow_hot | met |
+| code 0 at fast_cold, 2.6 V | at most 11.65 dBm | 11.28 dBm | fast_cold | met |
+| overshoot across the 3 to 4 carry | at most 0.1 dB | 0.096 dB | fast_cold, 2.0 V | met |
+| settling after a code edge | at most 14 ns | 9.3 ns | slow_cold, 2.0 V | met |
+| array device and junction voltage | at most 1.8 V | 1.89 V (an on gate at the rail) | fast_cold, 2.6 V | missed |
+| off array switch voltage | at most 1.2 V | 1.40 V | slow_hot, 2.6 V | missed |
+| array well junction voltage | -1.8 to 0 V | -0.05 V | slow_cold, 2.6 V | met |
+| trip shift, no mismatch | -0.3 to 0.3 dB | +0.39 dB | fast_cold | missed |
+| trip shift at tt and at slow_cold | -0.1 to 0.1 dB | +0.04 and -0.05 dB | tt, slow_cold | met |
+| trip yield at slow_cold, 30 samples | at least 0.96 | 0.83 | slow_cold | missed |
+| comparator latch delay | at most 2 ns | 0.73 ns | slow_cold | met |
+| comparator kick on det minus rep | at most 0.05 dB | 0.005 dB | fast_cold | met |
+| operating point within the rails (lock, codes, trip) | 1 | 1 | every run | met |
+
+The run took 43 minutes of wall time on 8 cores. By the start and end times of its runs, `signoff
+run` spent about 330 CPU minutes: 158 in the twelve lock runs, 154 in the 34 trip runs and 16 in the
+twelve codes runs. That is more than the first cut's 220, mostly in the trip bench, which now
+carries the array's well diodes, a second detector for the kick figure and the comparator's
+preamplifier.
 
 The envelope model, the logic's testbench and flow, the planted faults and the drawn core are not
 built yet.

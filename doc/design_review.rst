@@ -183,7 +183,9 @@ that it includes.
      - The clean-clone run spent about 220 CPU minutes in ``signoff run``, two thirds of them in the
        twelve lock runs.
      - CI time
-     - The lock bench ends 100 ns after the idle trigger would have shown.
+     - Not fixed. The lock bench ends 100 ns earlier and runs in about the first cut's time, but
+       the trip bench grew from under 1 to about 4.5 minutes a run, so the clean-clone run of
+       f27e4f6 spent about 330 CPU minutes. Listed as pending.
      - the CPU minutes of each clean-clone run of ``.ci/run``
    * - 10
      - A peak hold sheds an upward kick only through its sink while the replica recovers faster,

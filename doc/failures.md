@@ -57,5 +57,5 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **Doubling the bias current** brought tt and slow_cold together but pushed slow_hot and fast_cold 0.36 dB apart. Rejected.
 - **The trip bench's first ramps started above the trip** at slow_cold and slow_hot, so the first strobe already reported reached. Fix: a ramp start per corner. A `.param` cannot read the temperature, so the start is a B source of vdd18 and `temper`.
 - **Four of 30 mismatch samples at slow_cold never crossed the trip** within the bench's 1.1 dB ramp, which the samples' spread exceeds. The reading also sat up to one strobe step (0.05 dB) above the trip. Fix, in part: a 2 dB ramp at slow_cold, and the trip read midway, in dB, between the last strobe below it and the first above. In the next 30 samples 28 crossed and 2 already reported reached at the first strobe, one of them throughout.
-- **The preamplifier's outputs are kicked above the rail.** In the lock bench's first 160 ns at tt and 2.3 V (a scratch run of f27e4f6) pre_n reached 3.18 V and pre_p 2.77 V when clk fell, so the StrongARM's input gates and the cascodes' drains see more than 1.8 V. The 30 kohm loads leave both nodes at high impedance while the precharge pulls the StrongARM's drains up through the input pair's gate-drain capacitance. Not fixed yet, and listed as pending.
+- **The preamplifier's outputs are kicked above the rail.** In the lock bench's first 160 ns at tt and 2.3 V (a scratch run of f27e4f6) pre_n reached 3.18 V and pre_p 2.77 V when clk fell, so the StrongARM's input gates and the cascodes' drains see more than 1.8 V. The likely path is the input pair's gate-drain capacitance, through which the precharge pulls both nodes up behind their 30 kohm loads. That path is not yet confirmed, and the fault is listed as pending.
 - **Not fixed.** The trip shift at fast_cold was +0.48 dB on the first cut's chain. In 30 scratch mismatch samples at slow_cold (seeds 101 to 130) the trip spread with a sigma of about 0.30 dB, 20 were within 0.5 dB, 5 never reached the trip within the ramp, and 2 started from a false operating point with the hold node at 2.06 V. The spread sits on det (about 23 mV between samples) and none of the matched pairs checked explains it.

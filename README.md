@@ -66,6 +66,10 @@ twelve codes runs. That is more than the first cut's 220, mostly in the trip ben
 carries the array's well diodes, a second detector for the kick figure and the comparator's
 preamplifier.
 
+A scratch run of the lock bench's first 160 ns at tt on the same commit showed the comparator's
+preamplifier outputs kicked to 3.18 V by the precharge edge, above the 1.8 V rail. No row covers it
+yet, and it is listed in `signoff/pending`.
+
 The envelope model, the logic's testbench and flow, the planted faults and the drawn core are not
 built yet.
 

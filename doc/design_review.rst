@@ -224,9 +224,8 @@ secondary winding is halved and the array capacitances doubled), the array was m
 grounded end of the secondary with bootstrapped gates and its well diodes, and the counter clock was
 taken through eight kit delay buffers. One reviewer read only the specification and the changed
 plan and worked cases by hand, with an ideal-switch class-E deck and kit decks of one bit-0 pair,
-its gate network and the delay chain. The last column gives the transistor-level figures that
-answer each case, from ``signoff sim`` runs of the codes bench at every corner and supply on the
-schematic.
+its gate network and the delay chain. The fix column gives the transistor-level figures that
+answer each case, from the clean-clone run of ``.ci/run`` on commit f27e4f6, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -242,20 +241,20 @@ schematic.
        and its input reads 28.2+j4.9 ohm.
      - breaks the power budget
      - None needed on transistors. The lock bench reads 46.5 % drain efficiency and 39.1 mW from
-       both rails at tt and 2.3 V, and code 7 gives 12.06 dBm at slow_hot and 2.0 V.
+       both rails at tt and 2.3 V, and code 7 gives 12.05 dBm at slow_hot and 2.0 V.
      - ``efficiency_typical``, ``efficiency_stretch``, ``top_code_power``
    * - 2
      - The T rejects 30.3 dB at 2f0 and 24.6 dB at 3f0, and an ideal switch gives -27.4 to
        -27.8 dBc of second harmonic at code 0.
      - breaks the harmonics budget
-     - Not seen on transistors: the worst harmonics are -36.4 and -39.7 dBc (fast_cold).
+     - Not seen on transistors: the worst harmonics are -37.1 and -41.3 dBc (fast_cold, 2.0 V).
      - ``harmonic2``, ``harmonic3`` (every code and corner)
    * - 3
      - The 25 ohm loop gives a drain-level parallel L of 21 to 23 nH on every code, so with
        0.7 pF of shunt capacitance the drain peak at 2.6 V is 11.3 to 12.4 V, and more shunt
        capacitance costs code 7 its margin at slow_hot.
      - breaks ``drain_peak`` or ``top_code_power``
-     - Not seen on transistors: 9.92 V at fast_cold and 2.6 V, and 12.06 dBm for code 7 at
+     - Not seen on transistors: 9.88 V at fast_cold and 2.6 V, and 12.05 dBm for code 7 at
        slow_hot and 2.0 V.
      - ``drain_peak``, ``top_code_power``
    * - 4
@@ -263,19 +262,19 @@ schematic.
        0.3 of its capacitance and code 0 reaches 13.3 dBm at 2.6 V.
      - breaks ``bottom_code_power``
      - The array was sized on transistors with the off pairs in place (0.336 pF unit, 2.2 pF fixed
-       part). Code 0 gives 11.29 dBm at fast_cold and 2.6 V.
+       part). Code 0 gives 11.28 dBm at fast_cold and 2.6 V.
      - ``bottom_code_power``
    * - 5
      - With binary weights the steps fall from about 0.93 dB at code 0 to 0.22 dB at the top.
      - breaks ``step_size`` and ``lock_step``
-     - The largest step is 0.63 dB, but the step into the locking code at slow_cold and 2.3 V is
+     - The largest step is 0.64 dB, but the step into the locking code at slow_cold and 2.3 V is
        0.63 dB, above its 0.6 dB budget. Listed as missed.
      - ``step_size``, ``lock_step``
    * - 6
      - The upper off switch holds 1.74 V, the shared p-well swings -0.98 to +0.67 V, and the
        switches' own n+ junctions are forward biased on the troughs, at fast_cold and 2.6 V.
      - breaks the array voltage budgets
-     - Not fixed: an off switch holds up to 1.41 V (slow_hot, 2.6 V) and an on gate sits at the
+     - Not fixed: an off switch holds up to 1.40 V (slow_hot, 2.6 V) and an on gate sits at the
        1.89 V rail at fast_cold. Both are listed as missed. The well junctions stay reverse
        biased (at worst -0.05 V). The switches' own junctions have no row yet, which is listed.
      - ``array_switch_voltage``, ``array_device_voltage``, ``well_forward_bias``
@@ -283,6 +282,6 @@ schematic.
      - A switch is only half off 1.1 ns after its line falls, so the 3 to 4 carry passes near
        code 4.4 rather than code 0.
      - minor
-     - None needed: the carry overshoot is at most 0.097 dB and the port settles within 9.0 ns of
+     - None needed: the carry overshoot is at most 0.096 dB and the port settles within 9.3 ns of
        any code edge.
      - ``carry_overshoot``, ``settling``

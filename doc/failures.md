@@ -46,7 +46,7 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **Off bodies ran away.** With pw2dn present an off body reached -2.4 V through 500k at slow_cold (the transient then stopped) and -1.6 V through 10k at slow_hot. An operating point of the two well diodes alone reads the source current in steps of 2.4e-4 A, so ngspice cannot resolve the body current. Fix: bodies on 1.7k to vss, which bounds the error to about 0.2 V at about 0.1 mW of RF loss a pair.
 - **First retunes of the array.** A 0.30 pF unit with a 2.34 pF fixed part gave 11.92 dBm at code 7 (tt, 2.0 V) and 11.68 dBm at code 0 (tt, 2.6 V), too narrow. A 0.42 pF unit with 2.0 pF gave a 0.75 dB step. Fix: a fit of power against capacitance from both, which gave the 0.336 pF unit and the 2.2 pF fixed part.
 - **Measure bugs caught by the known-answer tests.** A local vector named `drain` hid v(drain), so the drain peak read 0.03 V. `$bit` expanded empty in nested control blocks. The bit 2 edge crossed half rail 4.3 ns after its code edge at slow_hot, outside a 4 ns window. Fix: renamed locals, a numeric bit index and a 10 ns window.
-- **Not fixed.** The step into the locking code is 0.63 dB at slow_cold and 2.3 V. The upper off switch takes about 60 % of the pair voltage (1.41 V at slow_hot, 2.6 V). Bit 2's gate reaches 63 % only 6.3 ns after its line rises, because the code line itself is slow behind its driver.
+- **Not fixed.** The step into the locking code is 0.63 dB at slow_cold and 2.3 V. The upper off switch takes about 60 % of the pair voltage (1.40 V at slow_hot, 2.6 V, in the clean-clone run of f27e4f6). Bit 2's gate reaches 63 % only 6.3 ns after its line rises, because the code line itself is slow behind its driver.
 
 ## Detector and comparator
 

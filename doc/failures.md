@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix now in the design. Figures come from single-corner simulations at tt on the schematic, made with `signoff sim` or with scratch decks outside the repository while designing, unless an entry names the clean-clone run of `.ci/run` on commit 3e914ed.
+Each entry is a failure met while designing, with its cause and the fix now in the design. Figures come from single-corner simulations on the schematic, made with `signoff sim` or with scratch decks outside the repository while designing, at tt unless an entry names another corner, or from the clean-clone run of `.ci/run` that an entry names (commit 3e914ed or f27e4f6).
 
 ## Output network
 

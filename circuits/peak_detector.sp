@@ -80,12 +80,13 @@ XMfollow_rep vdd18 gate_rep peak_rep peak_rep sky130_fd_pr__nfet_01v8 w=16 l=0.2
 * Each follower's p-well is its source. The p-well holds the follower and its tap ring, about 6 by
 * 6 um. The deep n-well reaches 1.03 um beyond it under the n-well ring, and the ring another
 * 0.4 um outside, so the junction to the substrate is about 8.9 um square.
-* The deep n-wells are tied to their own p-wells, so the p-well junction carries no voltage and the
-* substrate junction is reverse biased by the hold voltage. On vdd18, the kit's pw2dn model drew
-* about 0.9 uA from an anode carrying 6.5 mV of carrier ripple, which lifted det by 55 mV at slow_cold.
-XDwell_det peak peak sky130_fd_pr__model__parasitic__diode_pw2dn area=36 perim=24
+* The deep n-wells are tied to their own p-wells, so the substrate junction is reverse biased by
+* the hold voltage and the p-well junction is shorted: no voltage, no current, no charge. It is
+* drawn but not instanced. The kit's pw2dn model puts about 2.5e-11 ohm of series resistance on
+* its anode, and on the hold node that gave ngspice a phantom current of microamperes, held the
+* node at 1.4 V with the follower off (two slow_cold mismatch samples), and spread the trip.
+* The ps2dn model puts its series resistance on the substrate side, which is ground.
 XDdeep_det vss peak sky130_fd_pr__model__parasitic__diode_ps2dn area=79 perim=35.5
-XDwell_rep peak_rep peak_rep sky130_fd_pr__model__parasitic__diode_pw2dn area=36 perim=24
 XDdeep_rep vss peak_rep sky130_fd_pr__model__parasitic__diode_ps2dn area=79 perim=35.5
 
 * HOLD AND SINKS

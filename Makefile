@@ -1,7 +1,7 @@
 CONFIG := signoff/azutune.toml
 CORNER ?= tt
 
-.PHONY: all rtl lock codes trip test own-tests signoff clean
+.PHONY: all rtl lock codes trip kick test own-tests signoff clean
 
 all: rtl
 
@@ -19,6 +19,9 @@ codes: rtl
 
 trip: rtl
 	signoff sim $(CONFIG) trip --corner $(CORNER)
+
+kick: rtl
+	signoff sim $(CONFIG) kick --corner $(CORNER)
 
 test: own-tests signoff
 

@@ -1,41 +1,42 @@
 * trip: detector and comparator trip point on the class-E chain at a fixed code, vstore rising slowly through the trip
 
 * CODE AND RAMP
-* vstore rises over 440 ns from a start picked per corner. The rows run every corner at vdd = 2.0,
-* so the start is told apart by vdd18 (1.8 at tt, 1.71 at both slow corners, 1.89 at fast_cold) and
-* by the temperature, which ngspice gives to a B source but not to a .param. The ramp covers about
-* 1.1 dB (0.05 dB a clock), and 2 dB at slow_cold, where the mismatch samples spread the trip by
-* more than that.
-.param code=7 ramp_span=0.25 wide_span=0.45
+* vstore rises over 280 ns from a start picked per corner, so that the port power climbs from about
+* 0.35 dB below the design trip to 0.35 dB above it, 0.05 dB a clock, as in a slow search. The rows
+* run every corner at vdd = 2.0, so the start is told apart by vdd18 (1.8 at tt, 1.71 at both slow
+* corners, 1.89 at fast_cold) and by the temperature, which ngspice gives to a B source but not to a
+* .param. The starts come from the port power against vstore at code 7 in scratch runs of this
+* bench at each corner.
+.param code=7 ramp_span=0.17
 
 * SUPPLIES
-Bstore store_ideal 0 V = {vdd} - (vdd18 > 1.85 ? 0.08 : (vdd18 > 1.75 ? 0.26 : (temper > 25 ? 0.2 : 0.43))) + (vdd18 < 1.75 && temper < 25 ? wide_span : ramp_span)*min(max(time - 90n, 0)/440n, 1)
+Bstore store_ideal 0 V = {vdd} - (vdd18 > 1.85 ? 0.09 : (vdd18 > 1.75 ? 0.17 : (temper > 25 ? 0.19 : 0.29))) + ramp_span*min(max(time - 70n, 0)/280n, 1)
 Rstore_esr store_ideal vstore 0.1
 Vrail rail18 0 {vdd18}
 Rrail rail18 vdd18 0.5
 
 * STIMULUS
-* clk stays low, with the comparator precharged, until the first strobe at 90 ns, so both
-* detectors settle without kicks before it.
+* clk stays low, with the comparator precharged, until the first strobe at 70 ns, so the detector
+* settles without kicks for 60 ns of carrier before it.
 Vrf_en rf_en_src 0 pwl(0 0 10n 0 10.2n {vdd18})
 Rrf_en rf_en_src rf_en 1k
 Vrf_in rf_in_src 0 pulse(0 {vdd18} 10n 100p 100p 0.446n 1.0929n)
 Rrf_in rf_in_src rf_in 50
-Vclk clk_src 0 pulse(0 {vdd18} 90n 200p 200p 9.8n 20n)
+Vclk clk_src 0 pulse(0 {vdd18} 70n 200p 200p 9.8n 20n)
 Rclk clk_src clk 100
 Vref vref_src 0 {vref}
 Rref vref_src vref 100
-Vref_copy vref_copy_src 0 {vref}
-Rref_copy vref_copy_src vref_copy 100
 
-* Code lines and the detector reset are driven as the logic's output cells drive them.
+* The code is static here, so each line is a source behind 1 kohm, about the pull-up of the logic's
+* and2_4 that drives it in the product (a scratch operating point at tt read 1.1 kohm at 100 uA).
+* The detector's clear input stays low.
 Vbit0 bit0 0 {vdd18*(code-2*floor(code/2))}
 Vbit1 bit1 0 {vdd18*floor((code-4*floor(code/4))/2)}
 Vbit2 bit2 0 {vdd18*floor(code/4)}
-Xcode0 bit0 0 0 vdd18 vdd18 code0 sky130_fd_sc_hd__buf_8
-Xcode1 bit1 0 0 vdd18 vdd18 code1 sky130_fd_sc_hd__buf_8
-Xcode2 bit2 0 0 vdd18 vdd18 code2 sky130_fd_sc_hd__buf_8
-Xclear 0 0 0 vdd18 vdd18 clear sky130_fd_sc_hd__buf_2
+Rcode0 bit0 code0 1k
+Rcode1 bit1 code1 1k
+Rcode2 bit2 code2 1k
+Vclear clear 0 0
 
 * DUT
 * The ground is node 0 itself. Behind a 0 V source the kit's well diodes, whose series resistance
@@ -50,16 +51,9 @@ Xcomparator det rep clk reached vdd18 0 comparator
 Xlatch_load reached 0 0 vdd18 vdd18 reached_buffered sky130_fd_sc_hd__buf_2
 Rload ant 0 50
 
-* KICK REFERENCE
-* A second detector on the same port, loaded by a comparator that is never strobed, so its det and
-* rep see the same static input capacitance and no kick. It has its own vref source, so the DUT's
-* reference drop is unchanged.
-Xdetector_copy ant vref_copy clear det_copy rep_copy vdd18 0 peak_detector
-Xcomparator_copy det_copy rep_copy 0 reached_copy vdd18 0 comparator
-
 * nominal reference, untrimmed at every corner
 .param vref=1.64
-.tran 25p 540n 0 25p
+.tran 25p 360n 0 25p
 
 .include $ROOT/benches/trip.measure
 .end

@@ -2,7 +2,7 @@
 .subckt comparator inp inn clk reached vdd18 vss
 
 * PREAMPLIFIER BIAS
-XRbias vdd18 bias vss sky130_fd_pr__res_xhigh_po_0p35 l=40   ; a few uA, doubled into the tail
+XRbias vdd18 bias vss sky130_fd_pr__res_xhigh_po_0p35 l=10   ; about 18 uA, doubled into the tail
 XMbias bias bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMtail_pre1 tail_pre bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMtail_pre2 tail_pre bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -11,13 +11,23 @@ XCbias bias vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * PREAMPLIFIER
 * A resistively loaded cascoded pair, always on, keeps the StrongARM's kick off det and rep. The
 * strobe pulls pre_p and pre_n down by about 0.6 V, and without the cascodes that step reached det
-* through the pair's gate-drain overlap. The loads recover both within a few nanoseconds.
+* through the pair's gate-drain overlap.
+* At each precharge the StrongARM's tail rises by about 1.4 V and bootstraps pre_p and pre_n through
+* its input pair's gate capacitance. On 63 kohm loads alone they rose to 3.0 V, above the rail. Each
+* output now carries about 170 fF, which takes the kick down by the ratio of that to the input
+* gate's 20 fF or so. The loads are a quarter of the old ones at four times the current, which keeps
+* their drop of about 0.2 V, and the outputs settle with about 3 ns. The loads keep the old ones'
+* area for matching. Over 30 mismatch samples at slow_cold the trip spread with a sigma of about
+* 0.1 dB with these loads, with loads 0.69 um wide, and with the old preamplifier alike, so the
+* spread is mostly the detector's.
 XMpre_inp cascode_n inp tail_pre vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; W*L = 8 um2 for offset
 XMpre_inn cascode_p inn tail_pre vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMcascode_n pre_n vdd18 cascode_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMcascode_p pre_p vdd18 cascode_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRload_p vdd18 pre_p vss sky130_fd_pr__res_xhigh_po_0p69 l=20   ; about 0.2 V drop at tt
-XRload_n vdd18 pre_n vss sky130_fd_pr__res_xhigh_po_0p69 l=20
+XRload_p vdd18 pre_p vss sky130_fd_pr__res_xhigh_po_1p41 l=10.2   ; about 15 kohm, 0.2 V drop at tt, 14 um2 for matching
+XRload_n vdd18 pre_n vss sky130_fd_pr__res_xhigh_po_1p41 l=10.2
+XCpre_p pre_p vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9   ; about 170 fF against the StrongARM gate's kick
+XCpre_n pre_n vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 Cwire_inp inp vss 2f   ; 40 um from the detector
 Cwire_inn inn vss 2f
 

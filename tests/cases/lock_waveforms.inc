@@ -1,27 +1,27 @@
 * Synthetic lock-bench waveforms with a known answer. Three locks at 7, 6.5 and 7.5 clocks after
-* their triggers (the third after a restart at 700 ns), codes 5, 3 and {code3}, amplitudes for 11,
+* their triggers (the third after a restart at 640 ns), codes 5, 3 and {code3}, amplitudes for 11,
 * 12 and 10 dBm in the three windows, 40 mA from a 2.3 V store and 5 mA from a 1.8 V rail. With
 * second_lock = 0 the second search never locks, and with idle_lock = 1 locked rises again at
-* 1100 ns, while rf_en is low. Inner nodes start at mid-rail, except bit 1's well, which starts at
+* 1050 ns, while rf_en is low. Inner nodes start at mid-rail, except bit 1's well, which starts at
 * {well_start} and moves to 0.7 V after 1 ns.
 Vstore vstore 0 2.3
 Rstore vstore 0 57.5
 Vrail vdd18 0 1.8
 Rrail vdd18 0 360
 
-Vtrigger trigger 0 pwl(0 0 110n 0 110.2n 1.8 130n 1.8 130.2n 0 410n 0 410.2n 1.8 430n 1.8 430.2n 0
-+ 630n 0 630.2n 1.8 650n 1.8 650.2n 0 700n 0 700.2n 1.8 720n 1.8 720.2n 0 1050n 0 1050.2n 1.8 1070n 1.8 1070.2n 0)
-Vlocked locked 0 pwl(0 0 250n 0 250.2n 1.8 420n 1.8 420.2n 0 540n 0 540.2n {1.8*second_lock}
-+ 640n {1.8*second_lock} 640.2n 0 850n 0 850.2n 1.8 1040n 1.8 1040.2n 0 1100n 0 1100.2n {1.8*idle_lock})
-Vcode0 code0 0 pwl(0 0 250n 0 250.2n 1.8 420n 1.8 420.2n 0 540n 0 540.2n 1.8 640n 1.8 640.2n 0
-+ 850n 0 850.2n {1.8*(code3-2*floor(code3/2))} 1040n {1.8*(code3-2*floor(code3/2))} 1040.2n 0)
-Vcode1 code1 0 pwl(0 0 540n 0 540.2n 1.8 640n 1.8 640.2n 0
-+ 850n 0 850.2n {1.8*floor((code3-4*floor(code3/4))/2)} 1040n {1.8*floor((code3-4*floor(code3/4))/2)} 1040.2n 0)
-Vcode2 code2 0 pwl(0 0 250n 0 250.2n 1.8 420n 1.8 420.2n 0
-+ 850n 0 850.2n {1.8*floor(code3/4)} 1040n {1.8*floor(code3/4)} 1040.2n 0)
+Vtrigger trigger 0 pwl(0 0 110n 0 110.2n 1.8 130n 1.8 130.2n 0 370n 0 370.2n 1.8 390n 1.8 390.2n 0
++ 570n 0 570.2n 1.8 590n 1.8 590.2n 0 640n 0 640.2n 1.8 660n 1.8 660.2n 0 1010n 0 1010.2n 1.8 1030n 1.8 1030.2n 0)
+Vlocked locked 0 pwl(0 0 250n 0 250.2n 1.8 380n 1.8 380.2n 0 500n 0 500.2n {1.8*second_lock}
++ 580n {1.8*second_lock} 580.2n 0 790n 0 790.2n 1.8 970n 1.8 970.2n 0 1050n 0 1050.2n {1.8*idle_lock})
+Vcode0 code0 0 pwl(0 0 250n 0 250.2n 1.8 380n 1.8 380.2n 0 500n 0 500.2n 1.8 580n 1.8 580.2n 0
++ 790n 0 790.2n {1.8*(code3-2*floor(code3/2))} 970n {1.8*(code3-2*floor(code3/2))} 970.2n 0)
+Vcode1 code1 0 pwl(0 0 500n 0 500.2n 1.8 580n 1.8 580.2n 0
++ 790n 0 790.2n {1.8*floor((code3-4*floor(code3/4))/2)} 970n {1.8*floor((code3-4*floor(code3/4))/2)} 970.2n 0)
+Vcode2 code2 0 pwl(0 0 250n 0 250.2n 1.8 380n 1.8 380.2n 0
++ 790n 0 790.2n {1.8*floor(code3/4)} 970n {1.8*floor(code3/4)} 970.2n 0)
 
 Vamplitude amplitude 0 pwl(0 0.5 255n 0.5 255.1n 1.12202 280n 1.12202 280.1n 0.5
-+ 545n 0.5 545.1n 1.25893 600n 1.25893 600.1n 0.5 855n 0.5 855.1n 1.0 900n 1.0 900.1n 0.5)
++ 505n 0.5 505.1n 1.25893 560n 1.25893 560.1n 0.5 795n 0.5 795.1n 1.0 840n 1.0 840.1n 0.5)
 
 * INNER NODES
 .subckt fake_array well_start=0.7
@@ -81,4 +81,4 @@ Vrep rep 0 0.8
 .ends
 Xdut fake_dut well_start={well_start}
 
-.tran 50p 1140n 0 50p
+.tran 50p 1060n 0 50p

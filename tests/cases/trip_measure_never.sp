@@ -2,12 +2,11 @@
 * expect trip_error_db 99 0
 * expect trip_ok 0 0
 * expect latch_ns 0.51 0.03
-* expect kick_error_db 99 0
 * may-fail a1 b1
 .param trip=30 fall_delay=0.5n rise_delay=0.5n kick_early=0 kick_late=0 low=0
-.param node_level=1.0 gate_det_level=1.0
+.param node_level=1.0 gate_det_level=1.0 pre_kick=0
+.param first_edge=70n low_amplitude=1.1 high_amplitude=1.5
 .include $ROOT/tests/cases/trip_port.inc
-.include $ROOT/tests/cases/trip_copy.inc
 .include $ROOT/tests/cases/trip_waveforms.inc
 .include $ROOT/benches/trip.measure
 .end

@@ -1,0 +1,11 @@
+* gate overshoot when the precharge kicks pre_n to 3.0 V for a nanosecond, 1.2 V above the rail
+* expect gate_overshoot_v 1.2 0.001
+* expect op_ok 1 0
+.param trip=10 fall_delay=0.5n rise_delay=0.5n kick_early=0 kick_late=0 low=0
+.param node_level=1.0 gate_det_level=1.0 pre_kick=2.0
+.param first_edge=90n low_amplitude=1.1 high_amplitude=1.4
+.include $ROOT/tests/cases/trip_port.inc
+.include $ROOT/tests/cases/trip_copy.inc
+.include $ROOT/tests/cases/trip_waveforms.inc
+.include $ROOT/benches/kick.measure
+.end

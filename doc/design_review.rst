@@ -149,8 +149,10 @@ that it includes.
      - The comparator kicks det and rep by +0.17 V at each precharge and -0.15 V at each strobe,
        and neither node settles before the next edge.
      - breaks trip rows
-     - A cascoded, resistively loaded preamplifier sits between det, rep and the StrongARM.
-     - trip bench row ``kick_error`` (every corner)
+     - A cascoded, resistively loaded preamplifier sits between det, rep and the StrongARM. Its
+       outputs carry about 170 fF each, so that the StrongARM's tail does not bootstrap them above
+       the rail at each precharge (row 9).
+     - kick bench rows ``kick_error`` and ``comparator_overshoot`` (every corner)
    * - 3
      - Every fast_cold lock run stopped at its initial timepoint. The operating point put the
        array gates, reached only through res_xhigh_po and MOS gates, at about 1e15 V.
@@ -163,14 +165,16 @@ that it includes.
        0.27 mF junction, and the bodies and wells were not simulated.
      - breaks the junction limit unseen
      - The p-well to deep n-well and deep n-well to substrate diodes are instanced with area and
-       perimeter from the well sizes, in the array and under the detector's followers.
+       perimeter from the well sizes in the array, and the deep n-well to substrate diodes under
+       the detector's followers. Each follower's deep n-well sits on its p-well, the follower's
+       source, so that p-well junction is shorted and is not instanced (row 8).
      - codes bench rows ``well_forward_bias`` and ``array_device_voltage``
    * - 5
      - The trip bench ramped vstore down at code 6 and read the trip on falling power. At
        slow_cold the port never reached the trip.
      - breaks ``trip_yield``
-     - vstore ramps up at code 7 from a start chosen for each corner (over 2 dB at slow_cold, for the
-       mismatch samples), so the power rises through the trip as in a search.
+     - vstore ramps up at code 7 from a start chosen for each corner, through 0.35 dB either side
+       of the design trip at 0.05 dB a clock, so the power rises through the trip as in a search.
      - trip bench rows ``trip_shift``, ``trip_shift_slow_cold``, ``trip_shift_typical`` and
        ``trip_yield``
    * - 6
@@ -187,12 +191,31 @@ that it includes.
        the trip bench grew from under 1 to about 4.5 minutes a run, so the clean-clone run of
        f27e4f6 spent about 330 CPU minutes. Listed as pending.
      - the CPU minutes of each clean-clone run of ``.ci/run``
+   * - 8
+     - The clean-clone run of f27e4f6: 2 of the 30 trip samples at slow_cold reported reached from
+       the first strobe, and the others spread with a sigma of 0.34 dB. In one of them the hold
+       node sat at 1.41 V from the operating point on, with its follower off and its sink drawing
+       4.3 uA.
+     - breaks ``trip_yield``
+     - The follower's shorted p-well junction is not instanced. The kit's pw2dn model carries about
+       2.5e-11 ohm on its anode, and the current through it, on the hold node, was resolved only to
+       microamperes.
+     - trip bench rows ``trip_yield`` (30 samples), ``trip_shift`` (every corner), ``op_trip``
+   * - 9
+     - A scratch run of the lock bench at tt on f27e4f6: the precharge edge kicked the
+       preamplifier's outputs, the StrongARM's input gates, to 3.18 and 2.77 V.
+     - overstress
+     - The StrongARM's tail rises at each precharge and bootstraps its input gates. The
+       preamplifier's outputs carry about 170 fF each, on loads of a quarter of the old value at
+       four times the current.
+     - kick bench row ``comparator_overshoot`` (every corner)
    * - 10
      - A peak hold sheds an upward kick only through its sink while the replica recovers faster,
        so at slow_cold a 0.4 dB shift would put about 8 of 30 samples outside 0.5 dB.
      - breaks ``trip_yield``
      - As in case 2.
-     - trip bench rows ``kick_error`` and ``trip_shift`` (every corner), ``trip_yield``
+     - trip bench rows ``trip_shift`` (every corner) and ``trip_yield``, kick bench row
+       ``kick_error``
    * - 11
      - A fixed 2 ns delay line spans 1.4 to 2.8 ns over the corners, so at fast_cold the counter
        could sample reached while it changes, and at slow_cold the code edge comes late.

@@ -130,8 +130,11 @@ bootstrapped to its drain and source so that an off gate follows the RF midpoint
   from `clear` on every captured trigger and a two-section filter takes the ripple.
 - The detector's reset is a 5.6 ns one-shot from `clear`, not a 2 ns pulse from the rise of search.
 - rf_en enters power_control, which holds code 0 and ignores triggers while it is low.
-- The detector's deep n-wells sit on their followers' sources, not on a bias, because on vdd18 the
-  kit's p-well diode model drew microamperes in transient.
+- The detector's deep n-wells sit on their followers' sources, not on a bias, so the followers'
+  p-well junctions are shorted and only the deep n-well to substrate junctions are instanced. On
+  vdd18 the kit's p-well diode model drew microamperes in transient, most likely the same roundoff
+  through its series resistance that the design failures note under "Phantom current, comparator
+  overshoot and CI time".
 - Each array body returns to vss through 1.7 kohm, because with the kit's well diodes an off body
   drifted by volts through larger resistors in simulation.
 
@@ -145,5 +148,6 @@ make lock      # the whole circuit at the typical corner, through signoff sim
 make test      # the project's own tests, then signoff run on signoff/azutune.toml
 ```
 
-`make codes` and `make trip` run the other benches at one corner (`CORNER=slow_cold`, for example).
+`make codes`, `make trip` and `make kick` run the other benches at one corner (`CORNER=slow_cold`, for
+example).
 What is not met or not built yet is listed, with its reason, in `signoff/pending`.

@@ -1,0 +1,40 @@
+* The class-E chain at a static code with the detector and the comparator, shared by the trip and kick
+* benches. The bench sets {code} and {vref}, drives store_ideal and clk, and adds what else it needs.
+
+* SUPPLIES
+Rstore_esr store_ideal vstore 0.1
+Vrail rail18 0 {vdd18}
+Rrail rail18 vdd18 0.5
+
+* STIMULUS
+Vrf_en rf_en_src 0 pwl(0 0 10n 0 10.2n {vdd18})
+Rrf_en rf_en_src rf_en 1k
+Vrf_in rf_in_src 0 pulse(0 {vdd18} 10n 100p 100p 0.446n 1.0929n)
+Rrf_in rf_in_src rf_in 50
+Rclk clk_src clk 100
+Vref vref_src 0 {vref}
+Rref vref_src vref 100
+
+* The code is static, so each line is a source behind 1 kohm, about the pull-up of the logic's
+* and2_4 that drives it in the product (a scratch operating point at tt read 1.1 kohm at 100 uA).
+* The detector's clear input stays low.
+Vbit0 bit0 0 {vdd18*(code-2*floor(code/2))}
+Vbit1 bit1 0 {vdd18*floor((code-4*floor(code/4))/2)}
+Vbit2 bit2 0 {vdd18*floor(code/4)}
+Rcode0 bit0 code0 1k
+Rcode1 bit1 code1 1k
+Rcode2 bit2 code2 1k
+Vclear clear 0 0
+
+* DUT
+* The ground is node 0 itself. Behind a 0 V source the kit's well diodes, whose series resistance
+* scales to about 1e-12 ohm, stopped the transient on a source branch (timestep too small).
+Xpredriver rf_in rf_en gate vdd18 0 predriver
+Xstage gate drain vdd18 0 class_e_stage
+Xtransformer drain vstore sec cold transformer
+Xarray cold code0 code1 code2 vdd18 0 tuning_array
+Xfilter sec ant 0 output_filter
+Xdetector ant vref clear det rep vdd18 0 peak_detector
+Xcomparator det rep clk reached vdd18 0 comparator
+Xlatch_load reached 0 0 vdd18 vdd18 reached_buffered sky130_fd_sc_hd__buf_2
+Rload ant 0 50

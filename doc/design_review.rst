@@ -187,9 +187,11 @@ that it includes.
      - The clean-clone run spent about 220 CPU minutes in ``signoff run``, two thirds of them in the
        twelve lock runs.
      - CI time
-     - Not fixed. The lock bench ends 100 ns earlier and runs in about the first cut's time, but
-       the trip bench grew from under 1 to about 4.5 minutes a run, so the clean-clone run of
-       f27e4f6 spent about 330 CPU minutes. Listed as pending.
+     - The clean-clone run of f27e4f6 spent about 330 CPU minutes, mostly in the trip bench (about
+       4.5 minutes a run). The kick reference moved to its own four-run bench, the trip bench drives
+       its static code from sources and ramps for 280 ns, and the lock bench ends at 1060 ns. The
+       clean-clone run of 7b53bc5 spent about 210 CPU minutes (lock 148, trip 39, kick 6,
+       codes 17).
      - the CPU minutes of each clean-clone run of ``.ci/run``
    * - 8
      - The clean-clone run of f27e4f6: 2 of the 30 trip samples at slow_cold reported reached from

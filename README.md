@@ -25,21 +25,21 @@ and III.
 
 ## Results
 
-The figures come from the clean-clone run of `.ci/run` on commit f27e4f6 (2026-12-21), on the
+The figures come from the clean-clone run of `.ci/run` on commit 7b53bc5 (2026-12-21), on the
 schematic with junction areas, the kit's well diodes and estimated wire loads. No layout is drawn or
-extracted yet. The loop now locks on settled codes at every corner and supply, and holds
-12.05 dBm at tt and 2.3 V. The worst figure of each row over its corners and supplies is given.
-Every missed or unmeasured row is listed with its reason in `signoff/pending`.
+extracted yet. The loop locks on settled codes at every corner and supply, and holds 12.06 dBm at tt
+and 2.3 V. The worst figure of each row over its corners and supplies is given. Every missed or
+unmeasured row is listed with its reason in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| locked power at 2.3 V, tt | 11.5 to 12.5 dBm | 12.05 to 12.06 dBm | tt, 2.3 V | met |
+| locked power at 2.3 V, tt | 11.5 to 12.5 dBm | 12.06 dBm | tt, 2.3 V | met |
 | locked power at 2.0, 2.3, 2.6 V | 11 to 13 dBm | 11.64 to 12.87 dBm | every corner | met |
-| lock time | at most 9 clocks | 8.73 clocks | slow_hot, 2.0 V | met |
+| lock time | at most 9 clocks | 8.67 clocks | tt, 2.0 V | met |
 | locks, holds, relocks | 1 | 1 | every corner and supply | met |
-| drain efficiency at 2.3 V, tt | at least 25 % | 46.5 % | tt, 2.3 V | met |
-| supply power, both rails, 2.3 V, tt | at most 100 mW | 39.1 mW | tt, 2.3 V | met |
-| drain efficiency, every corner (stretch) | at least 30 % | 40.7 % | slow_hot, 2.6 V | met |
+| drain efficiency at 2.3 V, tt | at least 25 % | 46.7 % | tt, 2.3 V | met |
+| supply power, both rails, 2.3 V, tt | at most 100 mW | 39.0 mW | tt, 2.3 V | met |
+| drain efficiency, every corner (stretch) | at least 30 % | 40.9 % | slow_hot, 2.6 V | met |
 | idle with rf_en low | 1 | 1 | every corner and supply | met |
 | cascode drain peak at 2.6 V | at most 10.5 V | 9.88 V | fast_cold | met |
 | second and third harmonic at the port | at most -30 dBc | -37.1 and -41.3 dBc | fast_cold, 2.0 V | met |
@@ -48,27 +48,23 @@ Every missed or unmeasured row is listed with its reason in `signoff/pending`.
 | step into the locking code at 2.3 V | at most 0.6 dB | 0.63 dB | slow_cold | missed |
 | code 7 at slow_hot, 2.0 V | at least 11.95 dBm | 12.05 dBm | slow_hot | met |
 | code 0 at fast_cold, 2.6 V | at most 11.65 dBm | 11.28 dBm | fast_cold | met |
-| overshoot across the 3 to 4 carry | at most 0.1 dB | 0.096 dB | fast_cold, 2.0 V | met |
+| overshoot across the 3 to 4 carry | at most 0.1 dB | 0.090 dB | fast_cold, 2.0 V | met |
 | settling after a code edge | at most 14 ns | 9.3 ns | slow_cold, 2.0 V | met |
 | array device and junction voltage | at most 1.8 V | 1.89 V (an on gate at the rail) | fast_cold, 2.6 V | missed |
-| off array switch voltage | at most 1.2 V | 1.40 V | slow_hot, 2.6 V | missed |
+| off array switch voltage | at most 1.2 V | 1.41 V | slow_cold, 2.6 V | missed |
 | array well junction voltage | -1.8 to 0 V | -0.05 V | slow_cold, 2.6 V | met |
-| trip shift, no mismatch | -0.3 to 0.3 dB | +0.39 dB | fast_cold | missed |
-| trip shift at tt and at slow_cold | -0.1 to 0.1 dB | +0.04 and -0.05 dB | tt, slow_cold | met |
-| trip yield at slow_cold, 30 samples | at least 0.96 | 0.83 | slow_cold | missed |
-| comparator latch delay | at most 2 ns | 0.73 ns | slow_cold | met |
-| comparator kick on det minus rep | at most 0.05 dB | 0.005 dB | fast_cold | met |
-| operating point within the rails (lock, codes, trip) | 1 | 1 | every run | met |
+| trip shift, no mismatch | -0.3 to 0.3 dB | -0.16 to +0.19 dB | slow_hot, fast_cold | met |
+| trip shift at tt and at slow_cold | -0.1 to 0.1 dB | -0.04 and -0.06 dB | tt, slow_cold | met |
+| trip yield at slow_cold, 30 samples | at least 0.96 | 1 (-0.27 to +0.17 dB, sigma 0.10 dB) | slow_cold | met |
+| comparator latch delay | at most 2 ns | 0.43 ns | slow_cold | met |
+| comparator kick on det minus rep | at most 0.05 dB | 0.00007 dB | fast_cold | met |
+| comparator gate node beyond a rail | at most 0.3 V | 0.19 V (reached, below vss) | slow_cold | met |
+| operating point within the rails (lock, codes, trip, kick) | 1 | 1 | every run | met |
 
-The run took 43 minutes of wall time on 8 cores. By the start and end times of its runs, `signoff
-run` spent about 330 CPU minutes: 158 in the twelve lock runs, 154 in the 34 trip runs and 16 in the
-twelve codes runs. That is more than the first cut's 220, mostly in the trip bench, which now
-carries the array's well diodes, a second detector for the kick figure and the comparator's
-preamplifier.
-
-A scratch run of the lock bench's first 160 ns at tt on the same commit showed the comparator's
-preamplifier outputs kicked to 3.18 V by the precharge edge, above the 1.8 V rail. No row covers it
-yet, and it is listed in `signoff/pending`.
+The run took 28 minutes of wall time on 8 cores. By the start and end times of its runs, `signoff
+run` spent about 210 CPU minutes: 148 in the twelve lock runs, 39 in the 34 trip runs, 6 in the
+four kick runs and 17 in the twelve codes runs. The clean-clone run of f27e4f6 had spent about 330,
+and the first cut about 220.
 
 The envelope model, the logic's testbench and flow, the planted faults and the drawn core are not
 built yet.

@@ -16,10 +16,10 @@ XCbias bias vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * its input pair's gate capacitance. On 63 kohm loads alone they rose to 3.0 V, above the rail. Each
 * output now carries about 170 fF, which takes the kick down by the ratio of that to the input
 * gate's 20 fF or so. The loads are a quarter of the old ones at four times the current, which keeps
-* their drop of about 0.2 V, and the outputs settle with about 3 ns. The loads keep the old ones'
-* area for matching. Over 30 mismatch samples at slow_cold the trip spread with a sigma of about
-* 0.1 dB with these loads, with loads 0.69 um wide, and with the old preamplifier alike, so the
-* spread is mostly the detector's.
+* their drop of about 0.2 V, and the outputs settle with a time constant of about 3 ns. The loads
+* keep the old ones' area for matching. Over 30 mismatch samples at slow_cold the trip spread with a
+* sigma of about 0.1 dB with these loads, with loads 0.69 um wide, and with the old preamplifier
+* alike, so the spread is mostly the detector's.
 XMpre_inp cascode_n inp tail_pre vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; W*L = 8 um2 for offset
 XMpre_inn cascode_p inn tail_pre vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMcascode_n pre_n vdd18 cascode_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

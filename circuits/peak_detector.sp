@@ -84,7 +84,7 @@ XMfollow_rep vdd18 gate_rep peak_rep peak_rep sky130_fd_pr__nfet_01v8 w=16 l=0.2
 * the hold voltage and the p-well junction is shorted: no voltage, no current, no charge. It is
 * drawn but not instanced. The kit's pw2dn model puts about 2.5e-11 ohm of series resistance on
 * its anode, and on the hold node that gave ngspice a phantom current of microamperes, held the
-* node at 1.4 V with the follower off (two slow_cold mismatch samples), and spread the trip.
+* node at 1.4 V with the follower off (a slow_cold mismatch sample), and spread the trip.
 * The ps2dn model puts its series resistance on the substrate side, which is ground.
 XDdeep_det vss peak sky130_fd_pr__model__parasitic__diode_ps2dn area=79 perim=35.5
 XDdeep_rep vss peak_rep sky130_fd_pr__model__parasitic__diode_ps2dn area=79 perim=35.5

@@ -6,10 +6,13 @@
 #   * expect-count NAME N              NAME is printed exactly N times
 #   * expect-error                     the run must end in an ngspice error
 #   * may-fail NAME ...                these measures may fail without voiding the run
-# $ROOT in a case is replaced by the project root, as the sign-off tool does for benches.
+# $ROOT in a case is replaced by the project root, as the sign-off tool does for benches. Files that
+# a case's includes include in turn are read by ngspice itself, which takes $ROOT from the
+# environment, so ROOT is set to the project root as well.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set work [file join $root build tests]
+set env(ROOT) $root
 file mkdir $work
 
 proc run_deck {path} {

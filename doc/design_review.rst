@@ -122,8 +122,9 @@ Review of the first cut
 -----------------------
 
 The first cut's own runs at tt (outside CI) and the review of the revised plan found the faults
-below. Rows named in the last column are rows of ``signoff/azutune.toml`` or of the locked limits
-that it includes.
+below; rows 8 and 9 were found later, in the runs they name. Every figure is from the schematic.
+Rows named in the last column are rows of ``signoff/azutune.toml`` or of the locked limits that
+it includes.
 
 .. list-table::
    :header-rows: 1

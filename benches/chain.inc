@@ -1,5 +1,14 @@
 * The class-E chain at a static code with the detector and the comparator, shared by the trip and kick
-* benches. The bench sets {code} and {vref}, drives store_ideal and clk, and adds what else it needs.
+* benches. The bench sets {code} and {vref}, drives store_ideal from start_offset and clk_src, and
+* adds what else it needs.
+
+* RAMP START
+* The voltage below {vdd} at which vstore puts the port about 0.35 dB below the design trip at code
+* 7, picked per corner from the port power against vstore in scratch runs of the trip bench. The
+* benches run every corner at vdd = 2.0, so the corner is told apart by vdd18 (1.8 at tt, 1.71 at
+* both slow corners, 1.89 at fast_cold) and by the temperature, which ngspice gives to a B source
+* but not to a .param.
+Bstart start_offset 0 V = vdd18 > 1.85 ? 0.09 : (vdd18 > 1.75 ? 0.17 : (temper > 25 ? 0.19 : 0.29))
 
 * SUPPLIES
 Rstore_esr store_ideal vstore 0.1

@@ -2,11 +2,11 @@
 
 * CODE AND RAMP
 * The class-E chain at code 7 drives the port, as in the trip bench, with vstore rising through the
-* trip faster: from about 0.8 dB below the design trip to 0.8 dB above it over the twelve clocks
-* from the first strobe, about 0.13 dB a clock, so the comparator's decision turns within the sweep
-* at every corner. The start is told apart by vdd18 and the temperature, as in the trip bench.
+* trip faster: from about 0.8 dB below the design trip (0.1 V under the trip bench's start) to 0.8 dB
+* above it over the twelve clocks from the first strobe, about 0.13 dB a clock, so the comparator's
+* decision turns within the sweep at every corner.
 .param code=7 sweep_span=0.38
-Bstore store_ideal 0 V = {vdd} - 0.095 - (vdd18 > 1.85 ? 0.10 : (vdd18 > 1.75 ? 0.18 : (temper > 25 ? 0.20 : 0.29))) + sweep_span*min(max(time - 90n, 0)/240n, 1)
+Bstore store_ideal 0 V = {vdd} - v(start_offset) - 0.1 + sweep_span*min(max(time - 90n, 0)/240n, 1)
 
 * CLOCK
 * clk stays low, with the comparator precharged, until the first strobe at 90 ns, so both

@@ -1,18 +1,15 @@
 * trip: detector and comparator trip point on the class-E chain at a fixed code, vstore rising slowly through the trip
 
 * CODE AND RAMP
-* vstore rises over 280 ns from a start picked per corner, so that the port power climbs from about
-* 0.35 dB below the design trip to 0.35 dB above it, 0.05 dB a clock, as in a slow search. The rows
-* run every corner at vdd = 2.0, so the start is told apart by vdd18 (1.8 at tt, 1.71 at both slow
-* corners, 1.89 at fast_cold) and by the temperature, which ngspice gives to a B source but not to a
-* .param. The starts come from the port power against vstore at code 7 in scratch runs of this
-* bench at each corner.
+* vstore rises over 280 ns from the chain's start_offset below {vdd}, picked per corner, so that the
+* port power climbs from about 0.35 dB below the design trip to 0.35 dB above it, 0.05 dB a clock,
+* as in a slow search.
 .param code=7 ramp_span=0.17
 
 * STORE AND CLOCK
 * clk stays low, with the comparator precharged, until the first strobe at 70 ns, so the detector
 * settles without kicks for 60 ns of carrier before it.
-Bstore store_ideal 0 V = {vdd} - (vdd18 > 1.85 ? 0.09 : (vdd18 > 1.75 ? 0.17 : (temper > 25 ? 0.19 : 0.29))) + ramp_span*min(max(time - 70n, 0)/280n, 1)
+Bstore store_ideal 0 V = {vdd} - v(start_offset) + ramp_span*min(max(time - 70n, 0)/280n, 1)
 Vclk clk_src 0 pulse(0 {vdd18} 70n 200p 200p 9.8n 20n)
 
 .include $ROOT/benches/chain.inc

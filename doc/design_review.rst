@@ -191,8 +191,8 @@ it includes.
      - The clean-clone run of f27e4f6 spent about 330 CPU minutes, mostly in the trip bench (about
        4.5 minutes a run). The kick reference moved to its own four-run bench, the trip bench drives
        its static code from sources and ramps for 280 ns, and the lock bench ends at 1060 ns. The
-       clean-clone run of 7b53bc5 spent about 210 CPU minutes (lock 148, trip 39, kick 6,
-       codes 17).
+       clean-clone runs of 7b53bc5 and 8b8d8b7 spent about 210 and 174 CPU minutes (lock 148
+       and 127, trip 39 and 29, kick 6 and 5, codes 17 and 13).
      - the CPU minutes of each clean-clone run of ``.ci/run``
    * - 8
      - The clean-clone run of f27e4f6: 2 of the 30 trip samples at slow_cold reported reached from

@@ -25,7 +25,7 @@ and III.
 
 ## Results
 
-The figures come from the clean-clone run of `.ci/run` on commit 7b53bc5 (2026-12-21), on the
+The figures come from the clean-clone run of `.ci/run` on commit 8b8d8b7 (2026-12-21), on the
 schematic with junction areas, the kit's well diodes and estimated wire loads. No layout is drawn or
 extracted yet. The loop locks on settled codes at every corner and supply, and holds 12.06 dBm at tt
 and 2.3 V. The worst figure of each row over its corners and supplies is given. Every missed or
@@ -58,13 +58,14 @@ unmeasured row is listed with its reason in `signoff/pending`.
 | trip yield at slow_cold, 30 samples | at least 0.96 | 1 (-0.27 to +0.17 dB, sigma 0.10 dB) | slow_cold | met |
 | comparator latch delay | at most 2 ns | 0.43 ns | slow_cold | met |
 | comparator kick on det minus rep | at most 0.05 dB | 0.00007 dB | fast_cold | met |
-| comparator gate node beyond a rail | at most 0.3 V | 0.19 V (reached, below vss) | slow_cold | met |
+| comparator gate node beyond a rail | at most 0.3 V | 0.18 V (reached, below vss) | slow_cold | met |
 | operating point within the rails (lock, codes, trip, kick) | 1 | 1 | every run | met |
 
-The run took 28 minutes of wall time on 8 cores. By the start and end times of its runs, `signoff
-run` spent about 210 CPU minutes: 148 in the twelve lock runs, 39 in the 34 trip runs, 6 in the
-four kick runs and 17 in the twelve codes runs. The clean-clone run of f27e4f6 had spent about 330,
-and the first cut about 220.
+The run took 23 minutes of wall time on 8 cores. By the start and end times of its runs, `signoff
+run` spent about 174 CPU minutes: 127 in the twelve lock runs, 29 in the 34 trip runs, 5 in the
+four kick runs and 13 in the twelve codes runs. The clean-clone run of 7b53bc5, with the same
+circuits and decks that differ only in the kick bench's ramp start, took 28 minutes and about 210
+CPU minutes, so the figure moves by a fifth with the machine's load. The clean-clone run of f27e4f6 had spent about 330, and the first cut about 220.
 
 The envelope model, the logic's testbench and flow, the planted faults and the drawn core are not
 built yet.

@@ -64,5 +64,5 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 
 - **Two of 30 mismatch samples at slow_cold reported reached from the first strobe, and the others spread with a sigma of 0.34 dB** (clean-clone run of f27e4f6). In sample 1 the operating point held the detector's hold node at 1.41 V with its follower off, while the sink drew 4.3 uA from it: the currents at the node did not add to zero. The cause is the p-well to deep n-well diode under each follower, whose two terminals are both on the follower's source. The kit's pw2dn model puts its series resistance (rs of 9e-10 over the area in um^2, 2.5e-11 ohm here) on the anode, and through so small a resistance ngspice resolves the current only to the roundoff of the node voltage over it, microamperes. Fix: the shorted junction, which has no voltage, current or charge, is not instanced. The deep n-well to substrate diode stays: ps2dn puts its series resistance on the substrate side, which is ground. In scratch reruns of the CI run's trip decks with only that change, samples 1 and 30 crossed at -0.06 and -0.03 dB, the eight others tried (the worst of that run) read -0.06 to +0.04 dB, and the trip shift went from +0.39 to +0.15 dB at fast_cold and from +0.28 to -0.19 dB at slow_hot. The entries above that blame the pw2dn model for microamperes under carrier ripple, and the hold node that ran to the rail at slow_cold, were probably the same effect. The array's bodies, which carry pw2dn anodes too, keep their 1.7 kohm returns.
 - **The preamplifier's outputs were kicked to 3.0 V.** In a scratch run of the kick bench at tt the StrongARM's tail rose from 0 to about 1.7 V at each precharge and bootstrapped its input gates, pre_p and pre_n, from 1.5 to 2.9 and 3.0 V through their gate capacitance, on 63 kohm loads. Fix: about 170 fF on each preamplifier output and loads of a quarter of the value at four times the current; the same scratch run then read at most 1.86 V on pre_n. The kick bench prints the largest excursion of any comparator gate node beyond the rails. The loads keep the old area, 1.41 um wide. Over the 30 slow_cold samples of the trip bench (`signoff sim`) the trip spread with a sigma of 0.099 dB (-0.28 to +0.16 dB) with these loads, 0.094 dB with loads 0.69 um wide, and 0.081 dB with the old preamplifier, so the spread is mostly the detector's. A changed netlist changes the mismatch that a numbered sample draws (ngspice draws it instance by instance, and samples of the two preamplifiers whose detectors come first read alike), so samples of different netlists are not compared one by one.
-- **The trip bench took about 4.5 minutes a run** in the clean-clone run of f27e4f6, 34 runs of it. Scratch runs of its tt deck with `rusage` put 85 of 207 s on the second detector and comparator that only the kick figure needs, and 48 s of the rest on the three buf_8 cells that hold the static code (66 transistors evaluated at every step). Fix: the kick figure has its own short bench at the four corners, the trip bench drives its static code lines from sources behind 1 kohm, and its ramp spans 0.8 dB in 320 ns at every corner (the mismatch samples now spread far less than that). A run of the trip bench then took about 60 s. The lock bench ends at 1060 ns rather than 1140 ns: its searches start 40 and 60 ns earlier, rf_en falls at 960 ns, and the idle check watches 50 ns after its trigger. A first cut that let rf_en fall at 890 ns cut off the third search at tt and 2.0 V, where the restart comes late and the relock needs a second full search. The clean-clone run of 7b53bc5 spent about 210 CPU minutes in `signoff run` (lock 148, trip 39, kick 6, codes 17), against 330 for f27e4f6 and 220 for the first cut.
+- **The trip bench took about 4.5 minutes a run** in the clean-clone run of f27e4f6, 34 runs of it. Scratch runs of its tt deck with `rusage` put 85 of 207 s on the second detector and comparator that only the kick figure needs, and 48 s of the rest on the three buf_8 cells that hold the static code (66 transistors evaluated at every step). Fix: the kick figure has its own short bench at the four corners, the trip bench drives its static code lines from sources behind 1 kohm, and its ramp spans 0.8 dB in 320 ns at every corner (the mismatch samples now spread far less than that). A run of the trip bench then took about 60 s. The lock bench ends at 1060 ns rather than 1140 ns: its searches start 40 and 60 ns earlier, rf_en falls at 960 ns, and the idle check watches 50 ns after its trigger. A first cut that let rf_en fall at 890 ns cut off the third search at tt and 2.0 V, where the restart comes late and the relock needs a second full search. The clean-clone runs of 7b53bc5 and 8b8d8b7 spent about 210 and 174 CPU minutes in `signoff run` (lock 148 and 127, trip 39 and 29, kick 6 and 5, codes 17 and 13), against 330 for f27e4f6 and 220 for the first cut.
 - **A shared operating-point check read no nodes in the known-answer tests.** The check moved from the four measure files into one included file, which looped over a node list held in a variable, and every false-operating-point case then read op_ok = 1. In a file that a deck includes, ngspice takes a `$` after a space as the start of a comment, so `foreach node $op_nodes` lost its list (this is probably also why `$bit` read empty in the codes measure earlier). The sign-off tool writes the measures into its decks and was not affected. Fix: each measure file keeps its node list in its own `foreach` and includes the one-node check inside the loop, which names nodes only inside parentheses or quotes; the test runner also sets ROOT for ngspice, which reads the nested includes itself. The shared check fails a NaN start in all four benches, where the lock, trip and kick copies had passed one.

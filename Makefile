@@ -1,9 +1,13 @@
 CONFIG := signoff/azutune.toml
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+DRAWN := class_e_stage tuning_array
 
-.PHONY: all rtl lock codes trip kick test own-tests signoff clean
+.PHONY: all rtl layout pictures lock codes trip kick test own-tests signoff clean
 
-all: rtl
+all: rtl layout
 
 rtl: build/power_control.vvp
 
@@ -11,16 +15,28 @@ build/power_control.vvp: rtl/power_control.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ $<
 
-lock: rtl
+# LAYOUT
+# Each drawn block is one Magic script run in batch from build/gds, which writes BLOCK.gds there.
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	test -s $@
+
+pictures: layout
+	$(PYTHON_EXE) layout/picture.py $(DRAWN:%=build/gds/%.gds)
+
+lock: rtl layout
 	signoff sim $(CONFIG) lock --corner $(CORNER)
 
-codes: rtl
+codes: rtl layout
 	signoff sim $(CONFIG) codes --corner $(CORNER)
 
-trip: rtl
+trip: rtl layout
 	signoff sim $(CONFIG) trip --corner $(CORNER)
 
-kick: rtl
+kick: rtl layout
 	signoff sim $(CONFIG) kick --corner $(CORNER)
 
 test: own-tests signoff
@@ -28,7 +44,7 @@ test: own-tests signoff
 own-tests:
 	tclsh tests/run.tcl
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
 clean:

@@ -32,7 +32,8 @@ Xcode2 code2_src 0 0 vdd18 vdd18 code2 sky130_fd_sc_hd__buf_8
 Xpredriver rf_in rf_en gate vdd18 0 predriver
 Xstage gate drain vdd18 0 class_e_stage
 Xtransformer drain vstore sec cold transformer
-Xarray cold code0 code1 code2 vdd18 0 tuning_array
+Xarray cold code0 code1 code2 vdd18 0 bit0_body bit0_well bit1_body bit1_well bit2_body bit2_well tuning_array
+Xwells bit0_body bit0_well bit1_body bit1_well bit2_body bit2_well 0 array_wells
 Xfilter sec ant 0 output_filter
 Xdetector ant vref clear det rep vdd18 0 peak_detector
 Rload ant 0 50

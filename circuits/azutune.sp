@@ -7,7 +7,8 @@
 Xpredriver rf_in rf_en gate vdd18 vss predriver
 Xstage gate drain vdd18 vss class_e_stage
 Xtransformer drain vstore sec cold transformer
-Xarray cold code0 code1 code2 vdd18 vss tuning_array
+Xarray cold code0 code1 code2 vdd18 vss bit0_body bit0_well bit1_body bit1_well bit2_body bit2_well tuning_array
+Xwells bit0_body bit0_well bit1_body bit1_well bit2_body bit2_well vss array_wells
 Xfilter sec ant vss output_filter
 
 * POWER CONTROL LOOP

@@ -1,4 +1,5 @@
 .subckt tuning_array cold code0 code1 code2 vdd18 vss
++ bit0_body bit0_well bit1_body bit1_well bit2_body bit2_well
 
 * UNIT CAPACITOR
 * The unit MIM and the fixed part are retuned here and nowhere else. A unit is 0.34 pF.
@@ -44,8 +45,6 @@ XR0D bit0_drain drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8 $ 50k, pull
 XR0M bit0_middle drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8
 XR0B bit0_body vss vss sky130_fd_pr__res_xhigh_po_0p35 l=0.26 $ 1.7k, see the notes
 XR0W bit0_well well_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=5.4 $ 40k, holds the well while its body shifts
-XD0PW bit0_body bit0_well sky130_fd_pr__model__parasitic__diode_pw2dn area=404 perim=80.4
-XD0DN vss bit0_well sky130_fd_pr__model__parasitic__diode_ps2dn area=528 perim=91.9
 XC0D vss code0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, keeps gate RF off the buffer
 
 * BIT 1
@@ -64,8 +63,6 @@ XR1D bit1_drain drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8
 XR1M bit1_middle drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8
 XR1B bit1_body vss vss sky130_fd_pr__res_xhigh_po_0p35 l=0.26
 XR1W bit1_well well_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=5.4
-XD1PW bit1_body bit1_well sky130_fd_pr__model__parasitic__diode_pw2dn area=757 perim=110.1
-XD1DN vss bit1_well sky130_fd_pr__model__parasitic__diode_ps2dn area=923 perim=121.5
 XC1D vss code1 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF
 
 * BIT 2
@@ -86,8 +83,6 @@ XR2D bit2_drain drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8
 XR2M bit2_middle drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8
 XR2B bit2_body vss vss sky130_fd_pr__res_xhigh_po_0p35 l=0.26
 XR2W bit2_well well_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=5.4
-XD2PW bit2_body bit2_well sky130_fd_pr__model__parasitic__diode_pw2dn area=1452 perim=152.4
-XD2DN vss bit2_well sky130_fd_pr__model__parasitic__diode_ps2dn area=1678 perim=163.8
 XC2D vss code2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
 
 * NOTES
@@ -102,9 +97,8 @@ XC2D vss code2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
 * drifted to -1.6 V through 10k at slow_hot, and to -2.4 V through 500k at slow_cold, where the
 * transient then stopped. The 1.7k bounds that error to about 0.2 V. Its RF current costs about
 * 0.1 mW a pair and is in every figure.
-* Well diodes follow the drawn wells: the p-well is the n-well ring's opening around both devices and
-* their tap ring, and the deep n-well reaches 1.03 um beyond that opening under the ring, which
-* overhangs it by 0.4 um. The deep n-well junction takes the ring's outer edge.
+* The well junctions are not extracted from the drawing, so they stand in array_wells on the body
+* and well ports.
 
 * WIRE LOADS
 * cold carries the bits' bottom plates (7 units) and 100 um of metal4.

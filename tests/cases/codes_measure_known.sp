@@ -1,5 +1,6 @@
 * codes measurement against known waveforms
-* The largest array voltage is bit 1's lower gate to body (1.55 V), bit 2's deep n-well dips 0.2 V
+* The largest array voltage is bit 1's lower gate to body (1.55 V), the largest junction is bit 0's
+* upper drain to body (1.4 V), bit 2's deep n-well dips 0.2 V
 * below the substrate, and code1 leads code0 at the 3 to 4 carry.
 * expect op_ok 1 0
 * expect-count port_dbm 8
@@ -24,12 +25,15 @@
 * expect array_device_v 1.55 0.01
 * expect array_device_bit 1 0
 * expect array_device_pair 7 0
+* expect-count array_junction_v 8
+* expect array_junction_v 1.4 0.01
 * expect switch_off_v#1 1.1 0.01
 * expect switch_off_v#2 0.1 0.01
 * expect switch_off_v#4 0.1 0.01
 * expect switch_off_v#5 1.1 0.01
 * expect switch_off_v#8 0 0.001
 * expect-count well_forward_v 8
+* expect switch_forward_v 0.8 0.01
 * expect well_forward_v 0.2 0.01
 * expect-count settling_ns 7
 * expect settling_ns#1 5.1 0.35

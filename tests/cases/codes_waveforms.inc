@@ -32,7 +32,7 @@ Bbody body 0 V = {body_dc}*min(1, time/1n)
 Bwell well 0 V = {well_dc} + {well_swing}*sin(w0*time)
 .ends
 
-.subckt fake_array
+.subckt fake_array bit0_body bit0_well bit1_body bit1_well bit2_body bit2_well
 Xbit0 bit0_drain bit0_middle bit0_gate_upper bit0_gate_lower bit0_body bit0_well fake_bit
 + drain_swing={bit0_drain} gate_swing={bit0_gate} body_dc={bit0_body} well_dc={bit0_well} well_swing={bit0_well_swing}
 + gate_start={bit0_gate_start}
@@ -43,7 +43,7 @@ Xbit2 bit2_drain bit2_middle bit2_gate_upper bit2_gate_lower bit2_body bit2_well
 Vdrain_bias drain_bias 0 0.3
 Vwell_bias well_bias 0 0.72
 .ends
-Xarray fake_array
+Xarray bit0_body bit0_well bit1_body bit1_well bit2_body bit2_well fake_array
 
 .subckt fake_stage
 Vshunt_mid shunt_mid 0 0

@@ -24,7 +24,7 @@ Vamplitude amplitude 0 pwl(0 0.5 255n 0.5 255.1n 1.12202 280n 1.12202 280.1n 0.5
 + 505n 0.5 505.1n 1.25893 560n 1.25893 560.1n 0.5 795n 0.5 795.1n 1.0 840n 1.0 840.1n 0.5)
 
 * INNER NODES
-.subckt fake_array well_start=0.7
+.subckt fake_array bit0_body bit0_well bit1_body bit1_well bit2_body bit2_well well_start=0.7
 Vdrain_bias drain_bias 0 0.3
 Vwell_bias well_bias 0 0.72
 Vbit0_drain bit0_drain 0 0.3
@@ -72,7 +72,7 @@ Vshunt_mid shunt_mid 0 0
 .ends
 
 .subckt fake_dut well_start=0.7
-Xarray fake_array well_start={well_start}
+Xarray bit0_body bit0_well bit1_body bit1_well bit2_body bit2_well fake_array well_start={well_start}
 Xdetector fake_detector
 Xcomparator fake_comparator
 Xstage fake_stage

@@ -5,7 +5,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 DRAWN := class_e_stage tuning_array
 
-.PHONY: all rtl layout pictures lock codes trip kick test own-tests signoff clean
+.PHONY: all rtl layout pictures lock codes trip kick crossings tolerances test own-tests signoff clean
 
 all: rtl layout
 
@@ -38,6 +38,27 @@ trip: rtl layout
 
 kick: rtl layout
 	signoff sim $(CONFIG) kick --corner $(CORNER)
+
+# CROSSINGS
+# The shortest bench of each block at the crossings of the specification's ranges, outside CI. The
+# figures land in build/crossings, one log a corner and bench.
+CROSSINGS := fast_hot_low slow_passives_low fast_passives_high fast_rail_low slow_rail_high
+CROSSING_BENCHES := codes kick
+
+crossings: rtl layout
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		signoff sim crossings/azutune_crossings.toml $$bench --corner $$corner \
+			> build/crossings/$$bench.$$corner.log 2>&1 || echo "$$bench at $$corner failed"; \
+	done; done
+	grep -h '^row' build/crossings/*.log
+
+# TOLERANCES
+# The lock bench at tt and 2.3 V, once with the configuration's tolerances and once with ngspice's
+# defaults, outside CI.
+tolerances: rtl layout
+	signoff sim $(CONFIG) lock --corner tt --at vdd=2.3
+	tclsh benches/tolerances.tcl build/signoff/azutune.sim.lock tt_vdd_2.3
 
 test: own-tests signoff
 

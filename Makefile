@@ -65,7 +65,11 @@ test: own-tests signoff
 own-tests:
 	tclsh tests/run.tcl
 
+# Each drawn block is signed off alone (DRC, LVS, its own row, the layout fault) before the whole
+# circuit runs on the extracted blocks.
 signoff: rtl layout
+	signoff run signoff/class_e_stage.toml
+	signoff run signoff/tuning_array.toml
 	signoff run $(CONFIG)
 
 clean:

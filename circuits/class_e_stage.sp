@@ -30,7 +30,8 @@ XCgate_d cascode_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * The drawn stage adds about 0.35 pF on the drain, 0.2 pF of it between the cascode's drain and source
 * fingers, so the MIMs are 16 um where the schematic alone had 22 um. The extracted stage then gives the
 * port power (within 0.06 dB) and the burst's drain peak (within 0.1 V) that 22 um gave the schematic.
-* Simulated without its layout, this schematic gives about 0.3 dB more and a drain peak over 11 V.
+* Simulated without its layout, this schematic gives about 0.35 dB more power and, at fast_cold and 2.6 V,
+* an 11.5 V drain peak.
 XCshunt_top drain shunt_mid sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCshunt_bottom shunt_mid vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * about 200 kohm sets the middle plate's DC level, far above the MIMs' reactance

@@ -3,7 +3,7 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
-DRAWN := class_e_stage tuning_array
+DRAWN := $(notdir $(basename $(wildcard layout/*.tcl)))
 
 .PHONY: all rtl layout pictures lock codes trip kick test own-tests signoff clean
 

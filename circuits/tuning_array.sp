@@ -21,7 +21,7 @@ XCF8 cold vss sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={fixed_l}
 * that the on pairs, which pull their own drain resistors to vss, move the hubs by a few tens of mV.
 XRH1 vdd18 well_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5   $ 10.8k
 XRH2 well_bias drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=0.57 $ 4.2k
-XRH3 drain_bias vss vss sky130_fd_pr__res_xhigh_po_0p35 l=0.44      $ 3k
+XRH3 drain_bias vss vss sky130_fd_pr__res_xhigh_po_0p69 l=0.93      $ 3.1k, on 0p69 because the kit draws xhigh_po no shorter than 0.5 um
 
 * Start every node that only a res_xhigh_po, a gate or a junction reaches at its true level. Without
 * this the operating point can land on the resistor's falling branch at 1e15 V.
@@ -32,8 +32,8 @@ XRH3 drain_bias vss vss sky130_fd_pr__res_xhigh_po_0p35 l=0.44      $ 3k
 
 * BIT 0
 XC0A1 bit0_drain cold sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
-XM0U bit0_drain bit0_gate_upper bit0_middle bit0_body sky130_fd_pr__nfet_01v8 w=242 l=0.15 nf=48 ad=35.08 as=36.44 pd=255.84 ps=256.38
-XM0L bit0_middle bit0_gate_lower vss bit0_body sky130_fd_pr__nfet_01v8 w=242 l=0.15 nf=48 ad=35.08 as=36.44 pd=255.84 ps=256.38
+XM0U bit0_drain bit0_gate_upper bit0_middle bit0_body sky130_fd_pr__nfet_01v8 w=241.92 l=0.15 nf=48 ad=35.08 as=36.44 pd=255.84 ps=256.38
+XM0L bit0_middle bit0_gate_lower vss bit0_body sky130_fd_pr__nfet_01v8 w=241.92 l=0.15 nf=48 ad=35.08 as=36.44 pd=255.84 ps=256.38
 XC0K bit0_drain bit0_middle sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7 $ evens the pair's off voltage
 XC0UD bit0_gate_upper bit0_drain sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7 $ bootstrap, 70 fF each
 XC0US bit0_gate_upper bit0_middle sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7
@@ -43,15 +43,15 @@ XR0GU code0 bit0_gate_upper vss sky130_fd_pr__res_xhigh_po_2p85 l=4.67 $ 3.39k
 XR0GL code0 bit0_gate_lower vss sky130_fd_pr__res_xhigh_po_2p85 l=4.67
 XR0D bit0_drain drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8 $ 50k, pulls an off pair back to its hub within a hold
 XR0M bit0_middle drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8
-XR0B bit0_body vss vss sky130_fd_pr__res_xhigh_po_0p35 l=0.26 $ 1.7k, see the notes
+XR0B bit0_body vss vss sky130_fd_pr__res_xhigh_po_0p69 l=0.58 $ 2.1k, as the 0p35 at l=0.26 that the kit cannot draw
 XR0W bit0_well well_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=5.4 $ 40k, holds the well while its body shifts
 XC0D vss code0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, keeps gate RF off the buffer
 
 * BIT 1
 XC1A1 bit1_drain cold sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
 XC1A2 bit1_drain cold sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
-XM1U bit1_drain bit1_gate_upper bit1_middle bit1_body sky130_fd_pr__nfet_01v8 w=484 l=0.15 nf=97 ad=70.16 as=71.5 pd=511.97 ps=512.51
-XM1L bit1_middle bit1_gate_lower vss bit1_body sky130_fd_pr__nfet_01v8 w=484 l=0.15 nf=97 ad=70.16 as=71.5 pd=511.97 ps=512.51
+XM1U bit1_drain bit1_gate_upper bit1_middle bit1_body sky130_fd_pr__nfet_01v8 w=484.03 l=0.15 nf=97 ad=70.16 as=71.5 pd=511.97 ps=512.51
+XM1L bit1_middle bit1_gate_lower vss bit1_body sky130_fd_pr__nfet_01v8 w=484.03 l=0.15 nf=97 ad=70.16 as=71.5 pd=511.97 ps=512.51
 XC1K bit1_drain bit1_middle sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
 XC1UD bit1_gate_upper bit1_drain sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2 $ bootstrap, 140 fF each
 XC1US bit1_gate_upper bit1_middle sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
@@ -61,7 +61,7 @@ XR1GU code1 bit1_gate_upper vss sky130_fd_pr__res_xhigh_po_2p85 l=2.30 $ 1.70k
 XR1GL code1 bit1_gate_lower vss sky130_fd_pr__res_xhigh_po_2p85 l=2.30
 XR1D bit1_drain drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8
 XR1M bit1_middle drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8
-XR1B bit1_body vss vss sky130_fd_pr__res_xhigh_po_0p35 l=0.26
+XR1B bit1_body vss vss sky130_fd_pr__res_xhigh_po_0p69 l=0.58
 XR1W bit1_well well_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=5.4
 XC1D vss code1 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF
 
@@ -70,8 +70,8 @@ XC2A1 bit2_drain cold sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
 XC2A2 bit2_drain cold sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
 XC2A3 bit2_drain cold sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
 XC2A4 bit2_drain cold sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
-XM2U bit2_drain bit2_gate_upper bit2_middle bit2_body sky130_fd_pr__nfet_01v8 w=968 l=0.15 nf=194 ad=140.31 as=141.66 pd=1023.94 ps=1024.48
-XM2L bit2_middle bit2_gate_lower vss bit2_body sky130_fd_pr__nfet_01v8 w=968 l=0.15 nf=194 ad=140.31 as=141.66 pd=1023.94 ps=1024.48
+XM2U bit2_drain bit2_gate_upper bit2_middle bit2_body sky130_fd_pr__nfet_01v8 w=968.06 l=0.15 nf=194 ad=140.31 as=141.66 pd=1023.94 ps=1024.48
+XM2L bit2_middle bit2_gate_lower vss bit2_body sky130_fd_pr__nfet_01v8 w=968.06 l=0.15 nf=194 ad=140.31 as=141.66 pd=1023.94 ps=1024.48
 XC2K bit2_drain bit2_middle sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
 XC2UD bit2_gate_upper bit2_drain sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6 $ bootstrap, 280 fF each
 XC2US bit2_gate_upper bit2_middle sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
@@ -81,7 +81,7 @@ XR2GU code2 bit2_gate_upper vss sky130_fd_pr__res_xhigh_po_2p85 l=1.12 $ 0.85k, 
 XR2GL code2 bit2_gate_lower vss sky130_fd_pr__res_xhigh_po_2p85 l=1.12
 XR2D bit2_drain drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8
 XR2M bit2_middle drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8
-XR2B bit2_body vss vss sky130_fd_pr__res_xhigh_po_0p35 l=0.26
+XR2B bit2_body vss vss sky130_fd_pr__res_xhigh_po_0p69 l=0.58
 XR2W bit2_well well_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=5.4
 XC2D vss code2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
 
@@ -99,29 +99,5 @@ XC2D vss code2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
 * 0.1 mW a pair and is in every figure.
 * The well junctions are not extracted from the drawing, so they stand in array_wells on the body
 * and well ports.
-
-* WIRE LOADS
-* cold carries the bits' bottom plates (7 units) and 100 um of metal4.
-CWCOLD cold vss 60f
-CWDRAIN drain_bias vss 8f
-CWWELL well_bias vss 8f
-CWCODE0 code0 vss 10f
-CWCODE1 code1 vss 10f
-CWCODE2 code2 vss 10f
-CW0DRAIN bit0_drain vss 6f
-CW0MIDDLE bit0_middle vss 4f
-CW0GATEUP bit0_gate_upper vss 3f
-CW0GATELO bit0_gate_lower vss 3f
-CW0BODY bit0_body vss 3f
-CW1DRAIN bit1_drain vss 9f
-CW1MIDDLE bit1_middle vss 6f
-CW1GATEUP bit1_gate_upper vss 4.5f
-CW1GATELO bit1_gate_lower vss 4.5f
-CW1BODY bit1_body vss 4.5f
-CW2DRAIN bit2_drain vss 15f
-CW2MIDDLE bit2_middle vss 10f
-CW2GATEUP bit2_gate_upper vss 7.5f
-CW2GATELO bit2_gate_lower vss 7.5f
-CW2BODY bit2_body vss 7.5f
 
 .ends tuning_array

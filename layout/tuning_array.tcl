@@ -1,9 +1,10 @@
-# Coordinates are in um and snapped to the 5 nm grid. Kit devices are placed with their own origin,
-# which the generators put at the device centre.
 drc off
 units internal
 load tuning_array
 
+# HELPERS
+# Coordinates are in um, snapped to the 5 nm grid. A kit device is placed by its own origin, which
+# the generators put at the device centre.
 proc grid {value} { return [expr {round($value * 200)}] }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -25,10 +26,14 @@ proc via {layers x y {size 0.6}} {
     }
 }
 
-proc tag {net layer x1 y1 x2 y2 {port 0}} {
+# labels, the ports numbered in the schematic's order
+set ports {cold code0 code1 code2 vdd18 vss bit0_body bit0_well bit1_body bit1_well bit2_body bit2_well}
+proc tag {net layer x1 y1 x2 y2} {
+    global ports
     box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
     label $net c $layer
-    if {$port} { port make }
+    set index [lsearch $ports $net]
+    if {$index >= 0} { port make [expr {$index + 1}] }
 }
 
 set drawn [dict create]
@@ -74,7 +79,7 @@ rect locali 0.2 0.915 [expr {$right - 0.2}] 1.085
 rect mcon 0.3 0.915 [expr {$right - 0.3}] 1.085
 rect metal1 0 0.8 $right 1.2
 for {set x 2} {$x < $right} {set x [expr {$x + 20}]} { via {via1 via2 via3} $x 1.0 }
-tag vss metal4 0 0 $right 2 1
+tag vss metal4 0 0 $right 2
 tag drain_bias metal4 0 3 $right 4
 tag well_bias metal4 0 5 $right 6
 set bus_y [dict create vss 1.0 drain_bias 3.5 well_bias 5.5]
@@ -241,8 +246,7 @@ foreach {bit x0 fingers finger bootstrap code_cap gate_l} $bits {
         if {$net eq "drain"} { set drain_spine($bit) [list $x [lindex $ys end]] }
         rect metal3 [expr {$x - 0.3}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + 0.3}] [expr {[lindex $ys end] + 0.3}]
         set middle_y [expr {([lindex $ys 0] + [lindex $ys end]) / 2.0}]
-        tag [dict get $net_name $net] metal3 [expr {$x - 0.3}] $middle_y [expr {$x + 0.3}] [expr {$middle_y + 0.6}] \
-            [expr {$net in {code body well vdd18}}]
+        tag [dict get $net_name $net] metal3 [expr {$x - 0.3}] $middle_y [expr {$x + 0.3}] [expr {$middle_y + 0.6}]
     }
     set block_top [expr {max($block_top, $mim_top, $dnw_y + $dnw_h + 0.4)}]
 }
@@ -285,7 +289,7 @@ foreach bit {dummy 2 1 2 0 2 1 2 dummy} {
 set row_left [expr {100.0 - $unit / 2.0 - 0.93}]
 set row_right [expr {228.0 + $unit / 2.0 + 0.93}]
 rect metal3 $row_left $cold_y $row_right [expr {$cold_y + 2.0}]
-tag cold metal3 $row_left $cold_y $row_right [expr {$cold_y + 2.0}] 1
+tag cold metal3 $row_left $cold_y $row_right [expr {$cold_y + 2.0}]
 
 # FIXED PART
 # Top plates come down to the cold bar, bottom plates go up to a vss bar that returns down the right edge.

@@ -3,10 +3,12 @@
 
 * UNIT CAPACITOR
 * The unit MIM and the fixed part are retuned here and nowhere else. A unit is 0.34 pF.
-.param unit_w=12.8 unit_l=12.8 fixed_l=10.4
+.param unit_w=12.8 unit_l=12.8 fixed_l=8.8
 
 * FIXED PART
-* Eight cells of the unit width and fixed_l, 2.20 pF, with the bottom plates on vss
+* Eight cells of the unit width and fixed_l, 1.87 pF, with the bottom plates on vss. The drawn
+* array adds about 0.3 pF from cold to vss (the bits' bottom plates and the cold bar), so the fixed
+* part is 0.33 pF below the 2.2 pF that the codes were tuned with.
 XCF1 cold vss sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={fixed_l}
 XCF2 cold vss sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={fixed_l}
 XCF3 cold vss sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={fixed_l}

@@ -293,7 +293,7 @@ tag cold metal3 $row_left $cold_y $row_right [expr {$cold_y + 2.0}]
 
 # FIXED PART
 # Top plates come down to the cold bar, bottom plates go up to a vss bar that returns down the right edge.
-set fixed_l 10.4
+set fixed_l 8.8
 set fixed_y [expr {$cold_y + 2.0 + 2.0 + $fixed_l / 2.0 + 0.2}]
 set vss_y [expr {$fixed_y + $fixed_l / 2.0 + 1.7}]
 for {set index 1} {$index <= 8} {incr index} {

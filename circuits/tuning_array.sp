@@ -3,12 +3,13 @@
 
 * UNIT CAPACITOR
 * The unit MIM and the fixed part are retuned here and nowhere else. A unit is 0.34 pF.
-.param unit_w=12.8 unit_l=12.8 fixed_l=8.8
+.param unit_w=12.8 unit_l=12.8 fixed_l=9.4
 
 * FIXED PART
-* Eight cells of the unit width and fixed_l, 1.87 pF, with the bottom plates on vss. The drawn
-* array adds about 0.3 pF from cold to vss (the bits' bottom plates and the cold bar), so the fixed
-* part is 0.33 pF below the 2.2 pF that the codes were tuned with.
+* Eight cells of the unit width and fixed_l, 1.99 pF, with the bottom plates on vss. The drawn
+* array adds about 0.3 pF to every code (the bits' bottom plates, the cold bar and the switches'
+* contact columns), so the fixed part sits 0.2 pF below the 2.2 pF that the codes were first tuned
+* with, which leaves code 7 at slow_hot and code 0 at fast_cold about equal margins.
 XCF1 cold vss sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={fixed_l}
 XCF2 cold vss sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={fixed_l}
 XCF3 cold vss sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={fixed_l}
@@ -41,8 +42,8 @@ XC0UD bit0_gate_upper bit0_drain sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7 $ bootst
 XC0US bit0_gate_upper bit0_middle sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7
 XC0LD bit0_gate_lower bit0_middle sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7
 XC0LS bit0_gate_lower vss sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7
-XR0GU code0 bit0_gate_upper vss sky130_fd_pr__res_xhigh_po_2p85 l=4.67 $ 3.39k
-XR0GL code0 bit0_gate_lower vss sky130_fd_pr__res_xhigh_po_2p85 l=4.67
+XR0GU code0 bit0_gate_upper vss sky130_fd_pr__res_xhigh_po_2p85 l=7.0 $ 5.0k, see the notes
+XR0GL code0 bit0_gate_lower vss sky130_fd_pr__res_xhigh_po_2p85 l=7.0
 XR0D bit0_drain drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8 $ 50k, pulls an off pair back to its hub within a hold
 XR0M bit0_middle drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8
 XR0B bit0_body vss vss sky130_fd_pr__res_xhigh_po_0p69 l=0.58 $ 2.1k, as the 0p35 at l=0.26 that the kit cannot draw
@@ -59,8 +60,8 @@ XC1UD bit1_gate_upper bit1_drain sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2 $ bootst
 XC1US bit1_gate_upper bit1_middle sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
 XC1LD bit1_gate_lower bit1_middle sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
 XC1LS bit1_gate_lower vss sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-XR1GU code1 bit1_gate_upper vss sky130_fd_pr__res_xhigh_po_2p85 l=2.30 $ 1.70k
-XR1GL code1 bit1_gate_lower vss sky130_fd_pr__res_xhigh_po_2p85 l=2.30
+XR1GU code1 bit1_gate_upper vss sky130_fd_pr__res_xhigh_po_2p85 l=3.5 $ 2.6k
+XR1GL code1 bit1_gate_lower vss sky130_fd_pr__res_xhigh_po_2p85 l=3.5
 XR1D bit1_drain drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8
 XR1M bit1_middle drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8
 XR1B bit1_body vss vss sky130_fd_pr__res_xhigh_po_0p69 l=0.58
@@ -79,7 +80,7 @@ XC2UD bit2_gate_upper bit2_drain sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6 $ boot
 XC2US bit2_gate_upper bit2_middle sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
 XC2LD bit2_gate_lower bit2_middle sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
 XC2LS bit2_gate_lower vss sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
-XR2GU code2 bit2_gate_upper vss sky130_fd_pr__res_xhigh_po_2p85 l=1.12 $ 0.85k, sets the gate time constant
+XR2GU code2 bit2_gate_upper vss sky130_fd_pr__res_xhigh_po_2p85 l=1.12 $ 0.92k, sets the gate time constant
 XR2GL code2 bit2_gate_lower vss sky130_fd_pr__res_xhigh_po_2p85 l=1.12
 XR2D bit2_drain drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8
 XR2M bit2_middle drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8
@@ -99,6 +100,9 @@ XC2D vss code2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
 * drifted to -1.6 V through 10k at slow_hot, and to -2.4 V through 500k at slow_cold, where the
 * transient then stopped. The 1.7k bounds that error to about 0.2 V. Its RF current costs about
 * 0.1 mW a pair and is in every figure.
+* The gate resistors of bits 0 and 1 are 1.5 times their binary-scaled values. With the scaled values
+* those bits turned off well before bit 2 turned on, and on the drawn array the port envelope dipped
+* and then rang 0.14 dB over code 4 across the 3 to 4 carry at fast_cold, 2.0 V.
 * The well junctions are not extracted from the drawing, so they stand in array_wells on the body
 * and well ports.
 

@@ -87,8 +87,8 @@ set bus_y [dict create vss 1.0 drain_bias 3.5 well_bias 5.5]
 # BITS
 # bit  x      fingers  finger_w  bootstrap  code_cap  gate_res_l
 set bits {
-    0    0.0    48      5.04      5.7        11.0      4.67
-    1   70.0    97      4.99      8.2        15.7      2.30
+    0    0.0    48      5.04      5.7        11.0      7.0
+    1   70.0    97      4.99      8.2        15.7      3.5
     2  168.0   194      4.99     11.6        22.2      1.12
 }
 set spines {code gate_upper gate_lower body well drain_bias well_bias vdd18 drain middle vss}
@@ -293,7 +293,7 @@ tag cold metal3 $row_left $cold_y $row_right [expr {$cold_y + 2.0}]
 
 # FIXED PART
 # Top plates come down to the cold bar, bottom plates go up to a vss bar that returns down the right edge.
-set fixed_l 8.8
+set fixed_l 9.4
 set fixed_y [expr {$cold_y + 2.0 + 2.0 + $fixed_l / 2.0 + 0.2}]
 set vss_y [expr {$fixed_y + $fixed_l / 2.0 + 1.7}]
 for {set index 1} {$index <= 8} {incr index} {

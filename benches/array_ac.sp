@@ -16,6 +16,7 @@ Rcode2 bit2 code2 1k
 * A 1 A AC current into cold reads the impedance as v(cold). The 1 Gohm return gives cold its DC path.
 Xarray cold code0 code1 code2 vdd18 0 bit0_body bit0_well bit1_body bit1_well bit2_body bit2_well tuning_array
 Xwells bit0_body bit0_well bit1_body bit1_well bit2_body bit2_well 0 array_wells
+.include $ROOT/circuits/array_nodeset.inc
 Iprobe 0 cold dc 0 ac 1
 Rreturn cold 0 1g
 

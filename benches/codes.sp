@@ -34,6 +34,7 @@ Xstage gate drain vdd18 0 class_e_stage
 Xtransformer drain vstore sec cold transformer
 Xarray cold code0 code1 code2 vdd18 0 bit0_body bit0_well bit1_body bit1_well bit2_body bit2_well tuning_array
 Xwells bit0_body bit0_well bit1_body bit1_well bit2_body bit2_well 0 array_wells
+.include $ROOT/circuits/array_nodeset.inc
 Xfilter sec ant 0 output_filter
 Xdetector ant vref clear det rep vdd18 0 peak_detector
 Rload ant 0 50

@@ -9,6 +9,7 @@ Xstage gate drain vdd18 vss class_e_stage
 Xtransformer drain vstore sec cold transformer
 Xarray cold code0 code1 code2 vdd18 vss bit0_body bit0_well bit1_body bit1_well bit2_body bit2_well tuning_array
 Xwells bit0_body bit0_well bit1_body bit1_well bit2_body bit2_well vss array_wells
+.include $ROOT/circuits/array_nodeset.inc
 Xfilter sec ant vss output_filter
 
 * POWER CONTROL LOOP

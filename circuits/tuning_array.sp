@@ -26,13 +26,6 @@ XRH1 vdd18 well_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5   $ 10.8k
 XRH2 well_bias drain_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=0.57 $ 4.2k
 XRH3 drain_bias vss vss sky130_fd_pr__res_xhigh_po_0p69 l=0.93      $ 3.1k, on 0p69 because the kit draws xhigh_po no shorter than 0.5 um
 
-* Start every node that only a res_xhigh_po, a gate or a junction reaches at its true level. Without
-* this the operating point can land on the resistor's falling branch at 1e15 V.
-.nodeset v(well_bias)=0.72 v(drain_bias)=0.3
-.nodeset v(bit0_drain)=0.3 v(bit0_middle)=0.3 v(bit0_gate_upper)=0 v(bit0_gate_lower)=0 v(bit0_body)=0 v(bit0_well)=0.72
-.nodeset v(bit1_drain)=0.3 v(bit1_middle)=0.3 v(bit1_gate_upper)=0 v(bit1_gate_lower)=0 v(bit1_body)=0 v(bit1_well)=0.72
-.nodeset v(bit2_drain)=0.3 v(bit2_middle)=0.3 v(bit2_gate_upper)=0 v(bit2_gate_lower)=0 v(bit2_body)=0 v(bit2_well)=0.72
-
 * BIT 0
 XC0A1 bit0_drain cold sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
 XM0U bit0_drain bit0_gate_upper bit0_middle bit0_body sky130_fd_pr__nfet_01v8 w=241.92 l=0.15 nf=48 ad=35.08 as=36.44 pd=255.84 ps=256.38

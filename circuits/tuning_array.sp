@@ -30,7 +30,7 @@ XRH3 drain_bias vss vss sky130_fd_pr__res_xhigh_po_0p69 l=0.93      $ 3.1k, on 0
 XC0A1 bit0_drain cold sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
 XM0U bit0_drain bit0_gate_upper bit0_middle bit0_body sky130_fd_pr__nfet_01v8 w=241.92 l=0.15 nf=48 ad=35.08 as=36.44 pd=255.84 ps=256.38
 XM0L bit0_middle bit0_gate_lower vss bit0_body sky130_fd_pr__nfet_01v8 w=241.92 l=0.15 nf=48 ad=35.08 as=36.44 pd=255.84 ps=256.38
-XC0K bit0_drain bit0_middle sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7 $ evens the pair's off voltage
+XC0K bit0_drain bit0_middle sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1 $ evens the pair's off voltage, see the notes
 XC0UD bit0_gate_upper bit0_drain sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7 $ bootstrap, 70 fF each
 XC0US bit0_gate_upper bit0_middle sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7
 XC0LD bit0_gate_lower bit0_middle sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7
@@ -48,7 +48,7 @@ XC1A1 bit1_drain cold sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
 XC1A2 bit1_drain cold sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
 XM1U bit1_drain bit1_gate_upper bit1_middle bit1_body sky130_fd_pr__nfet_01v8 w=484.03 l=0.15 nf=97 ad=70.16 as=71.5 pd=511.97 ps=512.51
 XM1L bit1_middle bit1_gate_lower vss bit1_body sky130_fd_pr__nfet_01v8 w=484.03 l=0.15 nf=97 ad=70.16 as=71.5 pd=511.97 ps=512.51
-XC1K bit1_drain bit1_middle sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
+XC1K bit1_drain bit1_middle sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
 XC1UD bit1_gate_upper bit1_drain sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2 $ bootstrap, 140 fF each
 XC1US bit1_gate_upper bit1_middle sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
 XC1LD bit1_gate_lower bit1_middle sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
@@ -68,7 +68,7 @@ XC2A3 bit2_drain cold sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
 XC2A4 bit2_drain cold sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
 XM2U bit2_drain bit2_gate_upper bit2_middle bit2_body sky130_fd_pr__nfet_01v8 w=968.06 l=0.15 nf=194 ad=140.31 as=141.66 pd=1023.94 ps=1024.48
 XM2L bit2_middle bit2_gate_lower vss bit2_body sky130_fd_pr__nfet_01v8 w=968.06 l=0.15 nf=194 ad=140.31 as=141.66 pd=1023.94 ps=1024.48
-XC2K bit2_drain bit2_middle sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
+XC2K bit2_drain bit2_middle sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
 XC2UD bit2_gate_upper bit2_drain sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6 $ bootstrap, 280 fF each
 XC2US bit2_gate_upper bit2_middle sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
 XC2LD bit2_gate_lower bit2_middle sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
@@ -93,6 +93,9 @@ XC2D vss code2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
 * drifted to -1.6 V through 10k at slow_hot, and to -2.4 V through 500k at slow_cold, where the
 * transient then stopped. The 1.7k bounds that error to about 0.2 V. Its RF current costs about
 * 0.1 mW a pair and is in every figure.
+* Each pair's drain to middle MIM is twice the bootstrap MIM's area. At the bootstrap's size the
+* upper switch of an off pair took about 60 % of the pair voltage (1.31 V at slow_cold, 2.6 V, code 0,
+* on the drawn array), and at twice the size it holds 1.16 V.
 * The gate resistors of bits 0 and 1 are 1.5 times their binary-scaled values. With the scaled values
 * those bits turned off well before bit 2 turned on, and on the drawn array the port envelope dipped
 * and then rang 0.14 dB over code 4 across the 3 to 4 carry at fast_cold, 2.0 V.

@@ -85,17 +85,17 @@ tag well_bias metal4 0 5 $right 6
 set bus_y [dict create vss 1.0 drain_bias 3.5 well_bias 5.5]
 
 # BITS
-# bit  x      fingers  finger_w  bootstrap  code_cap  gate_res_l
+# bit  x      fingers  finger_w  bootstrap  pair_cap  code_cap  gate_res_l
 set bits {
-    0    0.0    48      5.04      5.7        11.0      7.0
-    1   70.0    97      4.99      8.2        15.7      3.5
-    2  168.0   194      4.99     11.6        22.2      1.12
+    0    0.0    48      5.04      5.7        8.1       11.0      7.0
+    1   70.0    97      4.99      8.2       11.6       15.7      3.5
+    2  168.0   194      4.99     11.6       16.4       22.2      1.12
 }
 set spines {code gate_upper gate_lower body well drain_bias well_bias vdd18 drain middle vss}
 set base 12.0
 set block_top 0
 
-foreach {bit x0 fingers finger bootstrap code_cap gate_l} $bits {
+foreach {bit x0 fingers finger bootstrap pair_cap code_cap gate_l} $bits {
     array unset tracks
     set b bit${bit}
 
@@ -116,7 +116,7 @@ foreach {bit x0 fingers finger bootstrap code_cap gate_l} $bits {
     set y $base
     foreach {name top bottom size} [list XC${bit}D vss code $code_cap XC${bit}LS gate_lower vss $bootstrap \
             XC${bit}LD gate_lower middle $bootstrap XC${bit}US gate_upper middle $bootstrap \
-            XC${bit}UD gate_upper drain $bootstrap XC${bit}K drain middle $bootstrap] {
+            XC${bit}UD gate_upper drain $bootstrap XC${bit}K drain middle $pair_cap] {
         set y [expr {$y + $size / 2.0 + 0.2}]
         mim $name $top $bottom [expr {$right_edge - $size / 2.0 - 0.93}] $y $size $size
         set y [expr {$y + $size / 2.0 + 2.5}]

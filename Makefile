@@ -3,11 +3,11 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
-DRAWN := class_e_stage tuning_array
+DRAWN := $(filter-out extract,$(notdir $(basename $(wildcard layout/*.tcl))))
 
-.PHONY: all rtl layout pictures lock codes trip kick crossings tolerances test own-tests signoff clean
+.PHONY: all rtl layout pex pictures lock codes trip kick crossings tolerances test own-tests signoff clean
 
-all: rtl layout
+all: rtl layout pex
 
 rtl: build/power_control.vvp
 
@@ -24,19 +24,27 @@ build/gds/%.gds: layout/%.tcl
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	test -s $@
 
+# Own extraction of each drawn block, fingers merged, which signoff simulates in place of its own
+pex: $(DRAWN:%=build/pex/%.spice)
+
+build/pex/%.spice: build/gds/%.gds layout/extract.tcl
+	mkdir -p build/pex
+	cd build/pex && BLOCK=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl </dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	test -s $@
+
 pictures: layout
 	$(PYTHON_EXE) layout/picture.py $(DRAWN:%=build/gds/%.gds)
 
-lock: rtl layout
+lock: rtl layout pex
 	signoff sim $(CONFIG) lock --corner $(CORNER)
 
-codes: rtl layout
+codes: rtl layout pex
 	signoff sim $(CONFIG) codes --corner $(CORNER)
 
-trip: rtl layout
+trip: rtl layout pex
 	signoff sim $(CONFIG) trip --corner $(CORNER)
 
-kick: rtl layout
+kick: rtl layout pex
 	signoff sim $(CONFIG) kick --corner $(CORNER)
 
 # CROSSINGS
@@ -45,7 +53,7 @@ kick: rtl layout
 CROSSINGS := fast_hot_low slow_passives_low fast_passives_high fast_rail_low slow_rail_high
 CROSSING_BENCHES := codes kick
 
-crossings: rtl layout
+crossings: rtl layout pex
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		signoff sim crossings/azutune_crossings.toml $$bench --corner $$corner \
@@ -56,7 +64,7 @@ crossings: rtl layout
 # TOLERANCES
 # The lock bench at tt and 2.3 V, once with the configuration's tolerances and once with ngspice's
 # defaults, outside CI.
-tolerances: rtl layout
+tolerances: rtl layout pex
 	signoff sim $(CONFIG) lock --corner tt --at vdd=2.3
 	tclsh benches/tolerances.tcl build/signoff/azutune.sim.lock tt_vdd_2.3
 
@@ -67,7 +75,7 @@ own-tests:
 
 # Each drawn block is signed off alone (DRC, LVS, its own row, the layout fault) before the whole
 # circuit runs on the extracted blocks.
-signoff: rtl layout
+signoff: rtl layout pex
 	signoff run signoff/class_e_stage.toml
 	signoff run signoff/tuning_array.toml
 	signoff run $(CONFIG)

@@ -186,21 +186,4 @@ pin shunt_mid m4 [expr {$strip - 4.0}] -1.0 $strip 1.0
 
 gds write class_e_stage
 
-# MERGED EXTRACTION
-# Magic extracts every finger as its own transistor, 440 in all, which made a codes run about five times
-# slower. Parallel fingers are merged here into one device with m, with the same capacitors. The cell is
-# flattened first, because the hierarchical extraction lost the cascode and the resistors.
-cellname rename class_e_stage drawn
-load drawn
-flatten class_e_stage
-load class_e_stage
-extract do local
-extract no resistance
-extract all
-ext2spice lvs
-ext2spice merge aggressive
-ext2spice cthresh 0
-ext2spice subcircuit top on
-ext2spice hierarchy off
-ext2spice -o class_e_stage.spice
 quit -noprompt

@@ -66,3 +66,21 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **The preamplifier's outputs were kicked to 3.0 V.** In a scratch run of the kick bench at tt the StrongARM's tail rose from 0 to about 1.7 V at each precharge and bootstrapped its input gates, pre_p and pre_n, from 1.5 to 2.9 and 3.0 V through their gate capacitance, on 63 kohm loads. Fix: about 170 fF on each preamplifier output and loads of a quarter of the value at four times the current; the same scratch run then read at most 1.86 V on pre_n. The kick bench prints the largest excursion of any comparator gate node beyond the rails. The loads keep the old area, 1.41 um wide. Over the 30 slow_cold samples of the trip bench (`signoff sim`) the trip spread with a sigma of 0.099 dB (-0.28 to +0.16 dB) with these loads, 0.094 dB with loads 0.69 um wide, and 0.081 dB with the old preamplifier, so the spread is mostly the detector's. A changed netlist changes the mismatch that a numbered sample draws (ngspice draws it instance by instance, and samples of the two preamplifiers whose detectors come first read alike), so samples of different netlists are not compared one by one.
 - **The trip bench took about 4.5 minutes a run** in the clean-clone run of f27e4f6, 34 runs of it. Scratch runs of its tt deck with `rusage` put 85 of 207 s on the second detector and comparator that only the kick figure needs, and 48 s of the rest on the three buf_8 cells that hold the static code (66 transistors evaluated at every step). Fix: the kick figure has its own short bench at the four corners, the trip bench drives its static code lines from sources behind 1 kohm, and its ramp spans 0.8 dB in 320 ns at every corner (the mismatch samples now spread far less than that). A run of the trip bench then took about 60 s. The lock bench ends at 1060 ns rather than 1140 ns: its searches start 40 and 60 ns earlier, rf_en falls at 960 ns, and the idle check watches 50 ns after its trigger. A first cut that let rf_en fall at 890 ns cut off the third search at tt and 2.0 V, where the restart comes late and the relock needs a second full search. The clean-clone runs of 7b53bc5 and 8b8d8b7 spent about 210 and 174 CPU minutes in `signoff run` (lock 148 and 127, trip 39 and 29, kick 6 and 5, codes 17 and 13), against 330 for f27e4f6 and 220 for the first cut.
 - **A shared operating-point check read no nodes in the known-answer tests.** The check moved from the four measure files into one included file, which looped over a node list held in a variable, and every false-operating-point case then read op_ok = 1. In a file that a deck includes, ngspice takes a `$` after a space as the start of a comment, so `foreach node $op_nodes` lost its list (this is probably also why `$bit` read empty in the codes measure earlier). The sign-off tool writes the measures into its decks and was not affected. Fix: each measure file keeps its node list in its own `foreach` and includes the one-node check inside the loop, which names nodes only inside parentheses or quotes; the test runner also sets ROOT for ngspice, which reads the nested includes itself. The shared check fails a NaN start in all four benches, where the lock, trip and kick copies had passed one.
+
+## Drawn core
+
+Figures in this section come from `signoff sim` and `signoff run` on the drawn blocks (their extraction, capacitance only) unless an entry says schematic.
+
+- **Magic extracts every finger as its own transistor,** 440 in the stage and 678 switch fingers in the array. A codes run at tt took about five times the schematic's time on the stage's extraction (404 against about 84 s at 2.3 V), and over 5.7 times on the array's, where a run at 2.0 V had not finished after 525 CPU seconds. Fewer, wider stage fingers could not get under 1.5 times without raising the switch's gate resistance. Fix: layout/extract.tcl writes the same C-only extraction with `ext2spice merge aggressive`, which joins parallel fingers into one device with m, and both configurations simulate it through the sign-off tool's `extracted` key, which checks that it matches the schematic. On the stage the merged and per-finger netlists differed by at most 0.007 dB in power and 0.025 V in drain peak (tt at 2.3 V, fast_cold at 2.0 V).
+- **Magic's merged extraction of the unflattened stage lost the cascode and the resistors.** Fix: the extraction script flattens the cell first.
+- **The first stage drawing added about 1.9 ohm of wiring** to the on-resistance (6.8 ohm with resistance extracted against 4.8 ohm with capacitance only). Most of it was the vss path through a narrow bar and cascode fingers that reached past the narrower switch rows. Fix: a metal 4 vss plate over the switch, and 3 um switch fingers (100 a half) so that switch and cascode rows are equally long. About 1.3 ohm of wiring remains, half of it in diffusion contacts.
+- **The drawn stage adds about 0.35 pF on the drain,** 0.20 pF of it drain to source in the cascode fingers. With the 22 um shunt MIMs the extracted stage gave 0.24 to 0.29 dB less power and a 0.45 to 0.91 V lower drain peak at tt. Fix: 16 um shunt MIMs. The extracted stage then came within 0.04 dB and 0.1 V of the schematic at tt. The schematic alone now gives about 0.35 dB more power and an 11.49 V drain peak at fast_cold and 2.6 V, so it is only meaningful with its layout.
+- **The drawn array adds about 0.3 pF to every code,** on the bottom plates and the cold node. It raised code 0 by about 1 dB and code 7 by about 0.2 dB. Fix: the fixed part went from 2.2 to 1.99 pF, which also shrank the largest step from 0.75 to 0.56 dB at slow_cold and 2.0 V and brought the step into the locking code at slow_cold and 2.3 V from 0.63 to 0.55 dB.
+- **The port rang 0.14 dB over code 4 across the 3 to 4 carry** at fast_cold and 2.0 V on the extracted array, and 0.113 dB with only the stage drawn. Fix: the gate resistors of bits 0 and 1 were raised 1.5 times (about 5.0 and 2.6 kohm), which gave 0.057 dB on the extracted array.
+- **An off upper switch held 1.31 V.** Fix: the drain-to-middle MIMs of each pair were doubled, which brought it to 1.16 V at slow_cold and 2.6 V.
+- **The kit's generators drew at the origin and broke resistors under `units microns`.** Fix: the array script draws under `units internal` and runs each device's check procedure first.
+- **Body and wells shorted to vss.** Metal 2 straps crossed via stacks of other spines, and the sign-off tool reported the ports vss and bit0_body shorted. Fix: the spines were reordered.
+- **Magic DRC errors in the array.** A via4 landing over a MIM top plate overlapped the cell's own contact, stacked vias had too little metal enclosure, and tap contacts too little local interconnect and metal 1. Fix: the landing moved off the capacitor, 0.1 um more metal around stacked vias, and wider tap metal.
+- **The extracted array started its transient with drain_bias at 2.7e15 V** at tt ("timestep too small ... trouble with node vdd18"), the false operating point of res_xhigh_po. The extracted netlist carries no `.nodeset`. Fix: the array's nodesets sit in circuits/array_nodeset.inc, included beside each array instance.
+- **The kit's extraction has p-well over deep n-well and deep n-well to substrate as linear area capacitance** (120 aF/um^2 each) and no junction device. Fix: the junction diodes stand in the undrawn leaf array_wells on the drawn block's body and well ports. pw2dn keeps its perimeter and 69 % of its area (the kit's 0.38 fF/um^2 less the extraction's 0.12), and ps2dn keeps its perimeter and a token 1 um^2, because its kit bottom (0.08 fF/um^2) is below the extraction's linear figure. Both still conduct forward and carry nonlinear charge.
+- **xhigh_po shorter than the kit draws.** The 1.7 kohm body resistors were 0.26 um long, and the kit draws xhigh_po no shorter than 0.5 um. Fix: 0.69 um wide at 0.58 um long (about 2.08 kohm), and the same for the 3 kohm hub resistor.

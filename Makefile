@@ -57,7 +57,7 @@ crossings: rtl layout pex
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		signoff sim crossings/azutune_crossings.toml $$bench --corner $$corner \
-			> build/crossings/$$bench.$$corner.log 2>&1 || echo "$$bench at $$corner failed"; \
+			> build/crossings/$$bench.$$corner.log 2>&1 || echo "$$bench at $$corner: a row missed or the run failed, see build/crossings/$$bench.$$corner.log"; \
 	done; done
 	grep -h '^row' build/crossings/*.log
 

@@ -85,17 +85,17 @@ tag well_bias metal4 0 5 $right 6
 set bus_y [dict create vss 1.0 drain_bias 3.5 well_bias 5.5]
 
 # BITS
-# bit  x      fingers  finger_w  bootstrap  pair_cap  code_cap  gate_res_l
+# bit  x      fingers  finger_w  bootstrap  pair_cap  code_cap  upper_res_l  lower_res_l
 set bits {
-    0    0.0    48      5.04      5.7        8.1       11.0      7.0
-    1   70.0    97      4.99      8.2       11.6       15.7      3.5
-    2  168.0   194      4.99     11.6       16.4       22.2      1.12
+    0    0.0    48      5.04      5.7        8.1       11.0      14.0         7.0
+    1   70.0    97      4.99      8.2       11.6       15.7       7.0         3.5
+    2  168.0   194      4.99     11.6       15.6       22.2       3.7         1.12
 }
 set spines {code gate_upper gate_lower body well drain_bias well_bias vdd18 drain middle vss}
 set base 12.0
 set block_top 0
 
-foreach {bit x0 fingers finger bootstrap pair_cap code_cap gate_l} $bits {
+foreach {bit x0 fingers finger bootstrap pair_cap code_cap upper_l lower_l} $bits {
     array unset tracks
     set b bit${bit}
 
@@ -125,9 +125,9 @@ foreach {bit x0 fingers finger bootstrap pair_cap code_cap gate_l} $bits {
 
     # resistor column right of the spines; bit 0 also holds the bias hubs
     set rx [expr {$last + 5.0}]
-    set column [list XR${bit}B body vss xhigh_po_0p69 0.58 XR${bit}W well well_bias xhigh_po_0p35 5.4 \
+    set column [list XR${bit}B body vss xhigh_po_0p69 1.16 XR${bit}W well well_bias xhigh_po_0p35 5.4 \
         XR${bit}D drain drain_bias xhigh_po_0p35 6.8 XR${bit}M middle drain_bias xhigh_po_0p35 6.8 \
-        XR${bit}GL code gate_lower xhigh_po_2p85 $gate_l XR${bit}GU code gate_upper xhigh_po_2p85 $gate_l]
+        XR${bit}GL code gate_lower xhigh_po_2p85 $lower_l XR${bit}GU code gate_upper xhigh_po_2p85 $upper_l]
     if {$bit == 0} {
         set column [concat [list XRH3 drain_bias vss xhigh_po_0p69 0.93 XRH2 well_bias drain_bias xhigh_po_0p35 0.57 \
             XRH1 vdd18 well_bias xhigh_po_0p35 1.5] $column]
@@ -244,7 +244,9 @@ foreach {bit x0 fingers finger bootstrap pair_cap code_cap gate_l} $bits {
         if {[dict exists $bus_y $net]} { lappend ys [dict get $bus_y $net] ; via via3 $x [dict get $bus_y $net] }
         set ys [lsort -real $ys]
         if {$net eq "drain"} { set drain_spine($bit) [list $x [lindex $ys end]] }
-        rect metal3 [expr {$x - 0.3}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + 0.3}] [expr {[lindex $ys end] + 0.3}]
+        # Spines are as wide as their via pads. Two pads of one net closer than 0.3 um left a metal3
+        # notch on a narrower spine.
+        rect metal3 [expr {$x - 0.4}] [expr {[lindex $ys 0] - 0.4}] [expr {$x + 0.4}] [expr {[lindex $ys end] + 0.4}]
         set middle_y [expr {([lindex $ys 0] + [lindex $ys end]) / 2.0}]
         tag [dict get $net_name $net] metal3 [expr {$x - 0.3}] $middle_y [expr {$x + 0.3}] [expr {$middle_y + 0.6}]
     }

@@ -83,4 +83,5 @@ Figures in this section come from `signoff sim` and `signoff run` on the drawn b
 - **Magic DRC errors in the array.** A via4 landing over a MIM top plate overlapped the cell's own contact, stacked vias had too little metal enclosure, and tap contacts too little local interconnect and metal 1. Fix: the landing moved off the capacitor, 0.1 um more metal around stacked vias, and wider tap metal.
 - **The extracted array started its transient with drain_bias at 2.7e15 V** at tt ("timestep too small ... trouble with node vdd18"), the false operating point of res_xhigh_po. The extracted netlist carries no `.nodeset`. Fix: the array's nodesets sit in circuits/array_nodeset.inc, included beside each array instance.
 - **The kit's extraction has p-well over deep n-well and deep n-well to substrate as linear area capacitance** (120 aF/um^2 each) and no junction device. Fix: the junction diodes stand in the undrawn leaf array_wells on the drawn block's body and well ports. pw2dn keeps its perimeter and 69 % of its area (the kit's 0.38 fF/um^2 less the extraction's 0.12), and ps2dn keeps its perimeter and a token 1 um^2, because its kit bottom (0.08 fF/um^2) is below the extraction's linear figure. Both still conduct forward and carry nonlinear charge.
-- **xhigh_po shorter than the kit draws.** The 1.7 kohm body resistors were 0.26 um long, and the kit draws xhigh_po no shorter than 0.5 um. Fix: 0.69 um wide at 0.58 um long (about 2.08 kohm), and the same for the 3 kohm hub resistor.
+- **xhigh_po shorter than the kit draws.** The 1.7 kohm body resistors were 0.26 um long, and the kit draws xhigh_po no shorter than 0.5 um. Fix: 0.69 um wide at 0.58 um long (about 2.08 kohm), and the same for the 3 kohm hub resistor. The body resistors were later doubled in length (next entry).
+- **The array lost too much in its off pairs.** Its own row (series resistance at 915 MHz, every code, at most 1.48 ohm) read 1.77 ohm at code 0 at tt and 2.17 ohm at fast_cold on the drawn array. Bit 2's upper gate resistor (0.92 kohm) sat near the loss peak of its 280 fF bootstraps (about 620 ohm at 915 MHz), and the 2.1 kohm bodies took about a quarter of the rest. Attempts, each on the extracted array: bit 2's gate resistors alone at 2.4 to 12 times (fast_cold code 0 at 1.92 to 1.43 ohm, but slow_cold settling 10.7 to 18.3 ns against 14 ns); every gate resistor at two or three times (1.69 or 1.43 ohm, settling 11.7 or 15.0 ns); every gate and the bodies doubled (1.39 ohm, but the off switch at 1.207 V and the carry overshoot at 0.155 dB); upper gates only with the bodies doubled (1.33 ohm, off switch 1.2003 V). Fix: the upper gates at two to three times the lower ones (about 10, 5.0 and 2.7 kohm), bodies at about 3.8 kohm, and bit 2's drain to middle MIM trimmed from 16.4 to 15.6 um. Code 0 then reads 1.07 ohm at tt and 1.32 ohm at fast_cold, with settling at most 12.3 ns (slow_cold) and the off switch at 1.19 V.

@@ -25,6 +25,7 @@ proc figures {log names} {
 }
 
 lassign $argv sim_folder run
+set sim_folder [file normalize $sim_folder]
 set source [file join $sim_folder spec lock $run]
 foreach needed [list [file join $source run.sp] [file join $source run.log] [file join $sim_folder spice .spiceinit]] {
     if {![file exists $needed]} {

@@ -311,3 +311,75 @@ answer each case, from the clean-clone run of ``.ci/run`` on commit f27e4f6, on 
      - None needed: the carry overshoot is at most 0.096 dB and the port settles within 9.3 ns of
        any code edge.
      - ``carry_overshoot``, ``settling``
+
+Review of the locked loop
+-------------------------
+
+Once the loop locked at every corner on the schematic, its runs were read again outside CI (the
+waveforms of the lock bench at tt and 2.6 V, the codes and lock benches at ngspice's default
+tolerances, the kit's extraction rules and the array's figures). The six findings below came from
+that reading. The fix column gives what was done, with the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 14 26 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - After a capture the detector's hold is grounded and comes back near its level only about
+       30 ns later, so det is still rising at the first strobes. At tt and 2.6 V the port sat at
+       12.15 dBm at the code-1 strobe, 0.5 dB above the trip, with det - rep at +8 mV, and the loop
+       locked code 2 at 12.65 dBm.
+     - breaks ``power_all`` at its edge, and the loop's flatness
+     - DETECTOR_FIX
+     - ``late_codes`` (lock bench, every corner and supply, at most 0)
+   * - 2
+     - The loosened abstol, vntol, chgtol and reltol of the configuration move the port power by at
+       most 0.02 dB but the drain efficiency by about 0.9 points (47.58 against 46.71 % at tt and
+       2.3 V, schematic), which the results did not state.
+     - minor
+     - Measured again on the drawn core by ``make tolerances``, which reruns the lock bench's tt,
+       2.3 V deck at ngspice's defaults. On commit 8d70b14 the port power moved by at most 0.003 dB
+       (12.191 against 12.188 and 12.192 dBm), but the efficiency read 49.85 to 50.01 % against
+       52.01 to 52.05 % and the supply power 38.09 to 38.17 mW against 36.75 mW. The project's
+       tolerances read the efficiency about 2 points low and stay.
+     - ``make tolerances`` (outside CI)
+   * - 3
+     - The kit's extraction has no device for the array's well junctions, only linear area
+       capacitance, so the drawn array alone would lose their nonlinear junctions, and the
+       forward-bias row would read nothing.
+     - breaks ``well_forward_bias`` silently
+     - The junction diodes stand in the undrawn leaf array_wells, on the drawn block's labelled body
+       and well ports, in every simulation. pw2dn keeps its perimeter and the part of its area that
+       the extraction's 120 aF/um^2 does not hold; ps2dn keeps its perimeter and a token area.
+     - ``well_forward_bias`` and ``array_junction_voltage`` on the extracted array (codes bench)
+   * - 4
+     - ``array_device_voltage`` reads an on switch's gate at the 1.89 V rail at fast_cold, which no
+       junction sees.
+     - minor
+     - The codes bench also prints the largest junction voltage of the array (switch drain, source
+       and body junctions and both well junctions). ``array_device_voltage`` keeps its limit and
+       stays listed.
+     - ``array_junction_voltage`` (at most 1.8 V), ``array_device_voltage``
+   * - 5
+     - Open array items: the step into the locking code (0.63 dB at slow_cold, 2.3 V), the off
+       switch voltage (1.41 V at slow_cold, 2.6 V), bit 2's gate time constant (6.3 ns against
+       2.5 ns) and no row on the forward bias of the switches' own junctions.
+     - breaks ``lock_step`` and ``array_switch_voltage``
+     - On the drawn array, the retuned fixed part brought the step to 0.53 dB, and doubled pair MIMs
+       with trimmed bit 2 brought the off switch to 1.19 V (codes bench at four corners, outside
+       CI). The switches' junctions have a row, ``switch_junction_forward`` (at most 0.3 V), which
+       reads 0.62 to 0.74 V and is listed. The gate time constant is listed.
+     - ``lock_step``, ``array_switch_voltage``, ``switch_junction_forward``, ``settling``
+   * - 6
+     - No block had run at the crossings that the specification's ranges allow.
+     - unknown until run
+     - ``make crossings`` runs the codes and kick benches at five crossings. The MIM corner apart
+       from the process moves the whole code range (code 7 at 2.0 V gives 11.29 dBm with low
+       capacitors, code 0 at 2.6 V gives 12.51 dBm with high ones), and the kick bench's ramp misses
+       the trip there. Both are listed.
+     - ``make crossings`` (outside CI), recorded in the Crossings notes

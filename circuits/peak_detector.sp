@@ -110,13 +110,16 @@ XMsink_rep10 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 
 Cwire_peak peak vss 2f
 
 * RIPPLE FILTER
-XRfilter1 peak middle vss sky130_fd_pr__res_xhigh_po_0p35 l=5.1     ; 35 kohm
+* With the preamplifier's gate on det, 35 kohm sections delayed det by about 5.7 ns, and a code
+* one step above the trip reached the strobe about 6 mV short. The preamplifier's own output pole
+* takes most of the carrier, so the sections are cut to about 14 kohm.
+XRfilter1 peak middle vss sky130_fd_pr__res_xhigh_po_0p35 l=1.9     ; 14 kohm, about 2 ns of delay to det
 XCmiddle middle vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XRfilter2 middle det vss sky130_fd_pr__res_xhigh_po_0p35 l=5.1
+XRfilter2 middle det vss sky130_fd_pr__res_xhigh_po_0p35 l=1.9
 XCdet det vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XRfilter1_rep peak_rep middle_rep vss sky130_fd_pr__res_xhigh_po_0p35 l=5.1
+XRfilter1_rep peak_rep middle_rep vss sky130_fd_pr__res_xhigh_po_0p35 l=1.9
 XCmiddle_rep middle_rep vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XRfilter2_rep middle_rep rep vss sky130_fd_pr__res_xhigh_po_0p35 l=5.1
+XRfilter2_rep middle_rep rep vss sky130_fd_pr__res_xhigh_po_0p35 l=1.9
 XCrep rep vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 Cwire_det det vss 3f   ; 50 um to the comparator
 Cwire_rep rep vss 3f
@@ -137,11 +140,25 @@ XMpulse_n2 pulse_stack late_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29
 XMdrive_p discharge pulse_n vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdrive_n discharge pulse_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
+* RESET LEVEL
+* The pulse pulls the hold to a level just below the replica's instead of to ground. From ground
+* the follower needed about 30 ns to come back within a few millivolts, so the first two codes
+* after a capture were judged low and the loop locked one code late. The reset follower is three
+* replica followers on the replica's tap, so it tracks the replica over process and temperature.
+* About 0.25 mA through its sink, four times the replica's density, sets it some 15 to 25 mV below
+* the replica, deep enough that a port still falling from the previous code does not leave det above
+* rep at the first strobe. The follower's current is drawn only during the pulse.
+XMfollow_reset1 vdd18 gate_rep_bias reset_level reset_level sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMfollow_reset2 vdd18 gate_rep_bias reset_level reset_level sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMfollow_reset3 vdd18 gate_rep_bias reset_level reset_level sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XDdeep_reset vss reset_level sky130_fd_pr__model__parasitic__diode_ps2dn area=180 perim=54   ; one deep n-well for the three, about 13.4 um square
+XRreset_sink reset_level reset_sink vss sky130_fd_pr__res_high_po_0p69 l=5   ; 2.9 kohm
+XMreset_sink reset_sink discharge vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * DISCHARGE
-* The pulse grounds the hold node. A retrigger can leave the port 3 dB below the level that the node
-* holds, and a limited sink left the node above the target at the code-0 strobe. Charging back from
-* ground can leave det low at that first strobe, which at worst locks one code higher.
-XMreset_switch peak discharge vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; wide enough to empty the 1 pF hold well within the pulse
+* A retrigger can leave the port 3 dB below the level that the node holds, so the pulse must pull
+* the node down by a few hundred millivolts as well as lift it from a low level.
+XMreset_switch peak discharge reset_level vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; a third of the old width, since it moves the node by tens of millivolts, not 0.8 V
 
 * OPERATING POINT
 * Nodes reached only through res_xhigh_po or gates can settle on a false operating point far beyond
@@ -149,5 +166,6 @@ XMreset_switch peak discharge vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.4
 .nodeset v(gate_rep_bias)=1.48 v(gate_det_bias)=0.98 v(gate_rep)=1.48 v(gate_det)=0.98
 .nodeset v(bias_gate)=0.6 v(peak)=0.5 v(middle)=0.5 v(det)=0.5
 .nodeset v(peak_rep)=0.8 v(middle_rep)=0.8 v(rep)=0.8 v(delay)=0
+.nodeset v(reset_level)=1.3 v(reset_sink)=1.3
 
 .ends peak_detector

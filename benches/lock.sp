@@ -35,7 +35,12 @@ Vtrig trig_plan 0 pwl(0 0 110n 0 110.2n {vdd18} 130n {vdd18} 130.2n 0
 * delayed counter edge on which the counter would lock. The third search's first strobe is at 600 ns,
 * and the latch still holds the second search's last report until then, so earlier reports are
 * ignored. A latch holds it to one shot.
-Bfire fire_drive 0 V = ((time > 603n && v(xdut.reached) > {vdd18/2} && v(xdut.search) > {vdd18/2}) || v(fire) > {vdd18/2}) ? {vdd18} : 0
+* The counter sees a trigger only as a rise between two of its edges, and the third search's own
+* trigger is still high at its capture edge (about 584 ns). A restart that rises before the next
+* edge (602.4 to 604.4 ns) is therefore lost. When code 0 reads reached at 600 ns, the search locks
+* on that edge, so the restart fires at 605 ns instead, after the lock, and the relock is then a
+* retrigger from the locked code 0.
+Bfire fire_drive 0 V = ((time > 605n && v(xdut.reached) > {vdd18/2} && (v(xdut.search) > {vdd18/2} || v(locked) > {vdd18/2})) || v(fire) > {vdd18/2}) ? {vdd18} : 0
 Rfire fire_drive fire 1k
 Cfire fire 0 1p
 Rfire_late fire fire_late 30k

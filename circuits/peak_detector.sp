@@ -2,20 +2,20 @@
 .subckt peak_detector ant vref clear det rep vdd18 vss
 
 * BIAS CURRENT
-XRbias vdd18 bias_gate vss sky130_fd_pr__res_xhigh_po_0p35 l=26      ; about 6 uA at 1.8 V
-XMbias bias_gate bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; mirror unit, long for matching
+XRbias vdd18 bias_gate vss sky130_fd_pr__res_xhigh_po_0p35 l=8.6      ; about 18 uA at 1.8 V
+XMbias bias_gate bias_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; mirror unit, long for matching
 XCbias bias_gate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; holds the mirror gate when the discharge switch kicks it
 Cwire_bias bias_gate vss 3f   ; about 60 um of route to the mirrors
 
 * REFERENCE LADDER
 * Each follower gate returns to its own tap through a resistor that carries no current, so only the
-* ladder ratio sets the trip. Taps are 18.36 and 12 of 20.36 units of 0.7 kohm (about 115 uA from
-* vref), drawn as three resistors of 2, 6.36 and 12 units, the middle one trimmed to centre the trip
+* ladder ratio sets the trip. Taps are 18.62 and 12 of 20.62 units of 0.7 kohm (about 114 uA from
+* vref), drawn as three resistors of 2, 6.62 and 12 units, the middle one trimmed to centre the trip
 * at tt and slow_cold in the trip bench. The detector gate rectifies part of the port swing
 * into its tap, and a stiff ladder lets the tap recover within a nanosecond after a power step. A
 * 7 kohm ladder with 3.3 pF taps has a time constant near 100 ns.
 XRladder_top    vref          gate_rep_bias vss sky130_fd_pr__res_high_po_5p73 l=25     ; 2 units
-XRladder_middle gate_rep_bias gate_det_bias vss sky130_fd_pr__res_high_po_5p73 l=79.5   ; 6.36 units
+XRladder_middle gate_rep_bias gate_det_bias vss sky130_fd_pr__res_high_po_5p73 l=82.7   ; 6.62 units
 XRladder_bottom gate_det_bias vss           vss sky130_fd_pr__res_high_po_5p73 l=150    ; 12 units
 XCrep_bias gate_rep_bias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCdet_bias gate_det_bias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -93,20 +93,23 @@ XDdeep_rep vss peak_rep sky130_fd_pr__model__parasitic__diode_ps2dn area=79 peri
 * The follower's gate-source capacitance couples the gate swing onto the hold node, which the
 * replica never sees. With 205 fF that was about 45 mV of carrier ripple, and about 1 pF cuts it
 * to 15 mV.
+* The sinks carry three times the first cut's current. Near its settled level the hold recovers
+* with a time constant of the hold capacitance over the follower's average transconductance, and
+* at 6 uA that was 10 to 17 ns, so the first strobe after a reset still read the previous level.
 XChold peak vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   ; about 1 pF
 XChold_rep peak_rep vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XMsink peak bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsink peak bias_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * Ten units put the replica near the follower's peak current density.
-XMsink_rep1 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsink_rep2 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsink_rep3 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsink_rep4 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsink_rep5 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsink_rep6 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsink_rep7 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsink_rep8 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsink_rep9 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsink_rep10 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsink_rep1 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMsink_rep2 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMsink_rep3 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMsink_rep4 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMsink_rep5 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMsink_rep6 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMsink_rep7 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMsink_rep8 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMsink_rep9 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMsink_rep10 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Cwire_peak peak vss 2f
 
 * RIPPLE FILTER
@@ -129,7 +132,12 @@ Cwire_rep rep vss 3f
 * smaller and ss gives thicker oxide while the poly resistor reads high. The RC
 * node is read by a pfet-heavy inverter that trips near the top of the ramp, so
 * slow transistors also trip earlier.
-XRdelay clear delay vss sky130_fd_pr__res_xhigh_po_0p35 l=5.4                   ; 37 kohm
+* The pulse lasts about 8.5 ns at tt and 10 ns at slow_hot, so that it ends after the port has
+* fallen from the previous code, which stays 0.3 to 0.8 dB high for about 8 ns after the code edge.
+* With the 7 ns pulse the hold followed that high port from the trip level and code 0 read
+* reached at the first strobe. A pulse that ends much later leaves the hold and the preamplifier
+* too little time to move off the trip before the strobe.
+XRdelay clear delay vss sky130_fd_pr__res_xhigh_po_0p35 l=8.1                   ; 55 kohm
 XCdelay vss delay vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; about 200 fF
 XMlate_p late_n delay vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlate_n late_n delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -140,25 +148,30 @@ XMpulse_n2 pulse_stack late_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29
 XMdrive_p discharge pulse_n vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdrive_n discharge pulse_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* RESET LEVEL
-* The pulse pulls the hold to a level just below the replica's instead of to ground. From ground
-* the follower needed about 30 ns to come back within a few millivolts, so the first two codes
-* after a capture were judged low and the loop locked one code late. The reset follower is three
-* replica followers on the replica's tap, so it tracks the replica over process and temperature.
-* About 0.25 mA through its sink, four times the replica's density, sets it some 15 to 25 mV below
-* the replica, deep enough that a port still falling from the previous code does not leave det above
-* rep at the first strobe. The follower's current is drawn only during the pulse.
-XMfollow_reset1 vdd18 gate_rep_bias reset_level reset_level sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMfollow_reset2 vdd18 gate_rep_bias reset_level reset_level sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMfollow_reset3 vdd18 gate_rep_bias reset_level reset_level sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XDdeep_reset vss reset_level sky130_fd_pr__model__parasitic__diode_ps2dn area=180 perim=54   ; one deep n-well for the three, about 13.4 um square
-XRreset_sink reset_level reset_sink vss sky130_fd_pr__res_high_po_0p69 l=5   ; 2.9 kohm
-XMreset_sink reset_sink discharge vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* RESET
+* The pulse ties the hold to the replica's hold, which is the trip level itself, so after a capture
+* or a restart the hold starts at the trip and moves toward the new port level from there, and its
+* first reading is on the right side of the trip however far it has come. The replica follower
+* carries 180 uA and takes back the hold's charge within a nanosecond of the pulse's end.
+* A retrigger can leave the port 3 dB below the level that the hold holds, so the switch must pull
+* the hold down by about 150 mV within the pulse.
+XMreset_switch peak discharge peak_rep vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* DISCHARGE
-* A retrigger can leave the port 3 dB below the level that the node holds, so the pulse must pull
-* the node down by a few hundred millivolts as well as lift it from a low level.
-XMreset_switch peak discharge reset_level vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; a third of the old width, since it moves the node by tens of millivolts, not 0.8 V
+* The switch leaves about -2 mV on the hold as it opens, which the hold only regains with its slow
+* time constant. A dummy, turned on after the switch opens, returns that charge. Its width was
+* set in transient runs at slow_hot, not from the usual half width, because the switch turns off
+* early in its gate's fall.
+XMdummy_drive_p discharge_n discharge vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdummy_drive_n discharge_n discharge vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMdummy peak discharge_n peak vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* FILTER RESET
+* The pulse also ties both ripple filters together, so det minus rep is zero from the rise of
+* clear. The comparator's preamplifier then forgets the previous code's level for the whole pulse,
+* not only from when det has followed the hold down. Both sides see the same switch, so its
+* charge lands as common mode.
+XMshort_middle middle discharge middle_rep vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMshort_det det discharge rep vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OPERATING POINT
 * Nodes reached only through res_xhigh_po or gates can settle on a false operating point far beyond
@@ -166,6 +179,5 @@ XMreset_switch peak discharge reset_level vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 .nodeset v(gate_rep_bias)=1.48 v(gate_det_bias)=0.98 v(gate_rep)=1.48 v(gate_det)=0.98
 .nodeset v(bias_gate)=0.6 v(peak)=0.5 v(middle)=0.5 v(det)=0.5
 .nodeset v(peak_rep)=0.8 v(middle_rep)=0.8 v(rep)=0.8 v(delay)=0
-.nodeset v(reset_level)=1.3 v(reset_sink)=1.3
 
 .ends peak_detector

@@ -2,20 +2,20 @@
 .subckt peak_detector ant vref clear det rep vdd18 vss
 
 * BIAS CURRENT
-XRbias vdd18 bias_gate vss sky130_fd_pr__res_xhigh_po_0p35 l=26      ; about 6 uA at 1.8 V
-XMbias bias_gate bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; mirror unit, long for matching
+XRbias vdd18 bias_gate vss sky130_fd_pr__res_xhigh_po_0p35 l=8.6      ; about 18 uA at 1.8 V
+XMbias bias_gate bias_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; mirror unit, long for matching
 XCbias bias_gate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; holds the mirror gate when the discharge switch kicks it
 Cwire_bias bias_gate vss 3f   ; about 60 um of route to the mirrors
 
 * REFERENCE LADDER
 * Each follower gate returns to its own tap through a resistor that carries no current, so only the
-* ladder ratio sets the trip. Taps are 18.36 and 12 of 20.36 units of 0.7 kohm (about 115 uA from
-* vref), drawn as three resistors of 2, 6.36 and 12 units, the middle one trimmed to centre the trip
+* ladder ratio sets the trip. Taps are 18.62 and 12 of 20.62 units of 0.7 kohm (about 114 uA from
+* vref), drawn as three resistors of 2, 6.62 and 12 units, the middle one trimmed to centre the trip
 * at tt and slow_cold in the trip bench. The detector gate rectifies part of the port swing
 * into its tap, and a stiff ladder lets the tap recover within a nanosecond after a power step. A
 * 7 kohm ladder with 3.3 pF taps has a time constant near 100 ns.
 XRladder_top    vref          gate_rep_bias vss sky130_fd_pr__res_high_po_5p73 l=25     ; 2 units
-XRladder_middle gate_rep_bias gate_det_bias vss sky130_fd_pr__res_high_po_5p73 l=79.5   ; 6.36 units
+XRladder_middle gate_rep_bias gate_det_bias vss sky130_fd_pr__res_high_po_5p73 l=82.7   ; 6.62 units
 XRladder_bottom gate_det_bias vss           vss sky130_fd_pr__res_high_po_5p73 l=150    ; 12 units
 XCrep_bias gate_rep_bias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCdet_bias gate_det_bias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -93,30 +93,36 @@ XDdeep_rep vss peak_rep sky130_fd_pr__model__parasitic__diode_ps2dn area=79 peri
 * The follower's gate-source capacitance couples the gate swing onto the hold node, which the
 * replica never sees. With 205 fF that was about 45 mV of carrier ripple, and about 1 pF cuts it
 * to 15 mV.
+* The sinks carry three times the first cut's current. Near its settled level the hold recovers
+* with a time constant of the hold capacitance over the follower's average transconductance, and
+* at 6 uA that was 10 to 17 ns, so the first strobe after a reset still read the previous level.
 XChold peak vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   ; about 1 pF
 XChold_rep peak_rep vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XMsink peak bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsink peak bias_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * Ten units put the replica near the follower's peak current density.
-XMsink_rep1 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsink_rep2 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsink_rep3 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsink_rep4 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsink_rep5 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsink_rep6 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsink_rep7 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsink_rep8 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsink_rep9 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsink_rep10 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsink_rep1 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMsink_rep2 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMsink_rep3 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMsink_rep4 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMsink_rep5 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMsink_rep6 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMsink_rep7 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMsink_rep8 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMsink_rep9 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMsink_rep10 peak_rep bias_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Cwire_peak peak vss 2f
 
 * RIPPLE FILTER
-XRfilter1 peak middle vss sky130_fd_pr__res_xhigh_po_0p35 l=5.1     ; 35 kohm
+* With the preamplifier's gate on det, 35 kohm sections delayed det by about 5.7 ns, and a code
+* one step above the trip reached the strobe about 6 mV short. The preamplifier's own output pole
+* takes most of the carrier, so the sections are cut to about 14 kohm.
+XRfilter1 peak middle vss sky130_fd_pr__res_xhigh_po_0p35 l=1.9     ; 14 kohm, about 2 ns of delay to det
 XCmiddle middle vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XRfilter2 middle det vss sky130_fd_pr__res_xhigh_po_0p35 l=5.1
+XRfilter2 middle det vss sky130_fd_pr__res_xhigh_po_0p35 l=1.9
 XCdet det vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XRfilter1_rep peak_rep middle_rep vss sky130_fd_pr__res_xhigh_po_0p35 l=5.1
+XRfilter1_rep peak_rep middle_rep vss sky130_fd_pr__res_xhigh_po_0p35 l=1.9
 XCmiddle_rep middle_rep vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XRfilter2_rep middle_rep rep vss sky130_fd_pr__res_xhigh_po_0p35 l=5.1
+XRfilter2_rep middle_rep rep vss sky130_fd_pr__res_xhigh_po_0p35 l=1.9
 XCrep rep vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 Cwire_det det vss 3f   ; 50 um to the comparator
 Cwire_rep rep vss 3f
@@ -126,7 +132,12 @@ Cwire_rep rep vss 3f
 * smaller and ss gives thicker oxide while the poly resistor reads high. The RC
 * node is read by a pfet-heavy inverter that trips near the top of the ramp, so
 * slow transistors also trip earlier.
-XRdelay clear delay vss sky130_fd_pr__res_xhigh_po_0p35 l=5.4                   ; 37 kohm
+* The pulse lasts about 8.5 ns at tt and 10 ns at slow_hot, so that it ends after the port has
+* fallen from the previous code, which stays 0.3 to 0.8 dB high for about 8 ns after the code edge.
+* With the 7 ns pulse the hold followed that high port from the trip level and code 0 read
+* reached at the first strobe. A pulse that ends much later leaves the hold and the preamplifier
+* too little time to move off the trip before the strobe.
+XRdelay clear delay vss sky130_fd_pr__res_xhigh_po_0p35 l=8.1                   ; 55 kohm
 XCdelay vss delay vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; about 200 fF
 XMlate_p late_n delay vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlate_n late_n delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -137,11 +148,30 @@ XMpulse_n2 pulse_stack late_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29
 XMdrive_p discharge pulse_n vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdrive_n discharge pulse_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* DISCHARGE
-* The pulse grounds the hold node. A retrigger can leave the port 3 dB below the level that the node
-* holds, and a limited sink left the node above the target at the code-0 strobe. Charging back from
-* ground can leave det low at that first strobe, which at worst locks one code higher.
-XMreset_switch peak discharge vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; wide enough to empty the 1 pF hold well within the pulse
+* RESET
+* The pulse ties the hold to the replica's hold, which is the trip level itself, so after a capture
+* or a restart the hold starts at the trip and moves toward the new port level from there, and its
+* first reading is on the right side of the trip however far it has come. The replica follower
+* carries 180 uA and takes back the hold's charge within a nanosecond of the pulse's end.
+* A retrigger can leave the port 3 dB below the level that the hold holds, so the switch must pull
+* the hold down by about 150 mV within the pulse.
+XMreset_switch peak discharge peak_rep vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* The switch leaves about -2 mV on the hold as it opens, which the hold only regains with its slow
+* time constant. A dummy, turned on after the switch opens, returns that charge. Its width was
+* set in transient runs at slow_hot, not from the usual half width, because the switch turns off
+* early in its gate's fall.
+XMdummy_drive_p discharge_n discharge vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdummy_drive_n discharge_n discharge vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMdummy peak discharge_n peak vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* FILTER RESET
+* The pulse also ties both ripple filters together, so det minus rep is zero from the rise of
+* clear. The comparator's preamplifier then forgets the previous code's level for the whole pulse,
+* not only from when det has followed the hold down. Both sides see the same switch, so its
+* charge lands as common mode.
+XMshort_middle middle discharge middle_rep vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMshort_det det discharge rep vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OPERATING POINT
 * Nodes reached only through res_xhigh_po or gates can settle on a false operating point far beyond

@@ -335,7 +335,11 @@ that reading. The fix column gives what was done, with the run that shows it.
        12.15 dBm at the code-1 strobe, 0.5 dB above the trip, with det - rep at +8 mV, and the loop
        locked code 2 at 12.65 dBm.
      - breaks ``power_all`` at its edge, and the loop's flatness
-     - DETECTOR_FIX
+     - After three attempts the capture's pulse ties the hold to the replica's hold, the trip
+       level, for about 8.5 ns, until the port has left the previous code's level, with three times
+       the sink current. In the clean-clone run of 4d2ac04 on the drawn core, ``late_codes`` reads
+       0 at every corner and supply. The pulse's window is narrow: at slow_cold and 2.3 V the second
+       search locked code 0 at 11.44 dBm, below the trip, and ``locked_all`` is listed as missed.
      - ``late_codes`` (lock bench, every corner and supply, at most 0)
    * - 2
      - The loosened abstol, vntol, chgtol and reltol of the configuration move the port power by at

@@ -25,50 +25,101 @@ and III.
 
 ## Results
 
-The figures come from the clean-clone run of `.ci/run` on commit 8b8d8b7 (2026-12-21), on the
-schematic with junction areas, the kit's well diodes and estimated wire loads. No layout is drawn or
-extracted yet. The loop locks on settled codes at every corner and supply, and holds 12.06 dBm at tt
-and 2.3 V. The worst figure of each row over its corners and supplies is given. Every missed or
-unmeasured row is listed with its reason in `signoff/pending`.
+The extracted figures come from the clean-clone run of `.ci/run` on commit 4d2ac04 (2026-12-21),
+with the stage and the array simulated from their drawn layouts (Magic's extraction, capacitance
+only, fingers merged) and the other blocks as schematics with junction areas, the kit's well diodes
+and estimated wire loads. The schematic figures come from the clean-clone run of 8b8d8b7, before the
+blocks were drawn, the array retuned and the detector's reset changed. Each figure is the worst of
+its row over its corners and supplies. Every missed or unmeasured row is listed with its reason in
+`signoff/pending`.
 
-| Row | Limit | Worst | Where | Status |
+| Row | Limit | Schematic (8b8d8b7) | Extracted core (4d2ac04) | Status |
 |---|---|---|---|---|
-| locked power at 2.3 V, tt | 11.5 to 12.5 dBm | 12.06 dBm | tt, 2.3 V | met |
-| locked power at 2.0, 2.3, 2.6 V | 11 to 13 dBm | 11.64 to 12.87 dBm | every corner | met |
-| lock time | at most 9 clocks | 8.67 clocks | tt, 2.0 V | met |
-| locks, holds, relocks | 1 | 1 | every corner and supply | met |
-| drain efficiency at 2.3 V, tt | at least 25 % | 46.7 % | tt, 2.3 V | met |
-| supply power, both rails, 2.3 V, tt | at most 100 mW | 39.0 mW | tt, 2.3 V | met |
-| drain efficiency, every corner (stretch) | at least 30 % | 40.9 % | slow_hot, 2.6 V | met |
-| idle with rf_en low | 1 | 1 | every corner and supply | met |
-| cascode drain peak at 2.6 V | at most 10.5 V | 9.88 V | fast_cold | met |
-| second and third harmonic at the port | at most -30 dBc | -37.1 and -41.3 dBc | fast_cold, 2.0 V | met |
-| largest step between codes | at most 0.75 dB | 0.64 dB | slow_cold, 2.0 V | met |
-| smallest step between codes | at least 0 dB | 0.08 dB | slow_hot, 2.6 V | met |
-| step into the locking code at 2.3 V | at most 0.6 dB | 0.63 dB | slow_cold | missed |
-| code 7 at slow_hot, 2.0 V | at least 11.95 dBm | 12.05 dBm | slow_hot | met |
-| code 0 at fast_cold, 2.6 V | at most 11.65 dBm | 11.28 dBm | fast_cold | met |
-| overshoot across the 3 to 4 carry | at most 0.1 dB | 0.090 dB | fast_cold, 2.0 V | met |
-| settling after a code edge | at most 14 ns | 9.3 ns | slow_cold, 2.0 V | met |
-| array device and junction voltage | at most 1.8 V | 1.89 V (an on gate at the rail) | fast_cold, 2.6 V | missed |
-| off array switch voltage | at most 1.2 V | 1.41 V | slow_cold, 2.6 V | missed |
-| array well junction voltage | -1.8 to 0 V | -0.05 V | slow_cold, 2.6 V | met |
-| trip shift, no mismatch | -0.3 to 0.3 dB | -0.16 to +0.19 dB | slow_hot, fast_cold | met |
-| trip shift at tt and at slow_cold | -0.1 to 0.1 dB | -0.04 and -0.06 dB | tt, slow_cold | met |
-| trip yield at slow_cold, 30 samples | at least 0.96 | 1 (-0.27 to +0.17 dB, sigma 0.10 dB) | slow_cold | met |
-| comparator latch delay | at most 2 ns | 0.43 ns | slow_cold | met |
-| comparator kick on det minus rep | at most 0.05 dB | 0.00007 dB | fast_cold | met |
-| comparator gate node beyond a rail | at most 0.3 V | 0.18 V (reached, below vss) | slow_cold | met |
-| operating point within the rails (lock, codes, trip, kick) | 1 | 1 | every run | met |
+| locked power at 2.3 V, tt | 11.5 to 12.5 dBm | 12.06 dBm | 11.86 dBm | met |
+| locked power at 2.0, 2.3, 2.6 V | 11 to 13 dBm | 11.64 to 12.87 dBm | 11.44 to 12.39 dBm | met |
+| lock time | at most 9 clocks | 8.67 clocks | 8.64 clocks (fast_cold, 2.0 V) | met |
+| locks, holds, relocks at tt, 2.3 V | 1 | 1 | 1 | met |
+| locks, holds, relocks, every corner | 1 | 1 | 0 at slow_cold, 2.3 V | missed |
+| locked code minus the first code at 11.95 dBm | at most 0 | not measured | 0 | met |
+| drain efficiency at 2.3 V, tt | at least 25 % | 46.7 % | 49.8 % | met |
+| supply power, both rails, 2.3 V, tt | at most 100 mW | 39.0 mW | 36.0 mW | met |
+| drain efficiency, every corner (stretch) | at least 30 % | 40.9 % | 43.3 % (slow_hot, 2.6 V) | met |
+| idle with rf_en low | 1 | 1 | 1 | met |
+| cascode drain peak at 2.6 V | at most 10.5 V | 9.88 V | 9.95 V (fast_cold) | met |
+| second and third harmonic at the port | at most -30 dBc | -37.1 and -41.3 dBc | -37.4 and -41.4 dBc | met |
+| largest step between codes | at most 0.75 dB | 0.64 dB | 0.54 dB (slow_cold, 2.0 V) | met |
+| smallest step between codes | at least 0 dB | 0.08 dB | 0.06 dB (slow_hot, 2.6 V) | met |
+| step into the locking code at 2.3 V | at most 0.6 dB | 0.63 dB | 0.54 dB (slow_cold) | met |
+| code 7 at slow_hot, 2.0 V | at least 11.95 dBm | 12.05 dBm | 12.07 dBm | met |
+| code 0 at fast_cold, 2.6 V | at most 11.65 dBm | 11.28 dBm | 11.60 dBm | met |
+| overshoot across the 3 to 4 carry | at most 0.1 dB | 0.090 dB | 0.008 dB | met |
+| settling after a code edge | at most 14 ns | 9.3 ns | 12.3 ns (slow_cold, 2.0 V) | met |
+| array device voltage | at most 1.8 V | 1.89 V | 1.89 V (an on gate at the rail, fast_cold) | missed |
+| array junction voltage | at most 1.8 V | not measured | 1.22 V (slow_hot, 2.6 V) | met |
+| off array switch voltage | at most 1.2 V | 1.41 V | 1.19 V (slow_cold, 2.6 V) | met |
+| forward bias of the switches' own junctions | at most 0.3 V | not measured | 0.73 V (slow_cold, 2.6 V) | missed |
+| array well junction voltage | -1.8 to 0 V | -0.05 V | -0.13 V (slow_hot, 2.6 V) | met |
+| trip shift, no mismatch | -0.3 to 0.3 dB | -0.16 to +0.19 dB | -0.13 to +0.21 dB | met |
+| trip shift at tt and at slow_cold | -0.1 to 0.1 dB | -0.04 and -0.06 dB | -0.003 and +0.07 dB | met |
+| trip yield at slow_cold, 30 samples | at least 0.96 | 1 | 1 | met |
+| comparator latch delay | at most 2 ns | 0.43 ns | 0.42 ns | met |
+| comparator kick on det minus rep | at most 0.05 dB | 0.00007 dB | 0.00004 dB | met |
+| comparator gate node beyond a rail | at most 0.3 V | 0.18 V | 0.16 V | met |
+| operating point within the rails (lock, codes, trip, kick) | 1 | 1 | 1 | met |
 
-The run took 23 minutes of wall time on 8 cores. By the start and end times of its runs, `signoff
-run` spent about 174 CPU minutes: 127 in the twelve lock runs, 29 in the 34 trip runs, 5 in the
-four kick runs and 13 in the twelve codes runs. The clean-clone run of 7b53bc5, with the same
-circuits and decks that differ only in the kick bench's ramp start, took 28 minutes and about 210
-CPU minutes, so the figure moves by a fifth with the machine's load. The clean-clone run of f27e4f6 had spent about 330, and the first cut about 220.
+The drawn blocks are signed off alone in the same run:
 
-The envelope model, the logic's testbench and flow, the planted faults and the drawn core are not
-built yet.
+| Block | Row | Limit | Figure | DRC, LVS | Area |
+|---|---|---|---|---|---|
+| class_e_stage | on-resistance, drain to vss, wiring resistance extracted | at most 9 ohm | 6.21 ohm (slow_cold) | clean, match | 11151 um^2 |
+| tuning_array | series resistance at 915 MHz, every code | at most 1.48 ohm | 1.32 ohm (fast_cold, code 0) | clean, match | 60609 um^2 |
+
+The stage's 9 ohm spends the stage's 3 mW loss budget in conduction at 2.3 V, and the array's 1.48
+ohm is half of the 2 mW budget of the secondary and the array in the 25 ohm loop. The planted
+layout fault (the cascode gate bus without its via to the decoupling MIMs) is caught by LVS.
+
+The run took 50 minutes of wall time on 8 cores, against the 30 minute aim. By the start and end
+times of its runs, `signoff run` spent about 243 CPU minutes on the whole circuit: 180 in the twelve
+lock runs (the three at slow_hot took 20, 25 and 36 minutes, the others 9 to 13), 41 in the 34 trip
+runs, 15 in the twelve codes runs and 8 in the four kick runs. The schematic run of 8b8d8b7 had spent about 174 CPU minutes in 23 minutes.
+
+With ngspice's default tolerances (`make tolerances`, the lock bench's tt, 2.3 V deck on commit
+8d70b14, drawn core, before the array's last retune and the detector's new reset) the locked power
+moved by at most 0.003 dB, but the drain efficiency read 52.0 % against 49.8 to 50.0 % and the supply
+power 36.7 against 38.1 mW. The project's looser tolerances therefore read the efficiency about 2
+points low.
+
+The schematic of the drawn blocks is now tuned for its layout. Simulated alone, without the 0.35 pF
+that the stage's drawing adds on the drain and the 0.3 pF that the array's adds on its cold node, it
+gives more power and a higher drain peak (11.49 V at fast_cold and 2.6 V in a `signoff sim --schematic`
+codes run), so only the extracted figures above describe the design.
+
+The crossings of the specification's ranges were run once outside CI (`make crossings`). Their
+figures and findings are in the Crossings notes in doc/.
+
+## Layout
+
+Each drawn block is one Magic script in layout/ that places the kit's device generators. The
+pictures are rendered from the GDS by `make pictures` (layout/picture.py) and committed.
+
+| Block | Size | Picture |
+|---|---|---|
+| class_e_stage | 11151 um^2 | doc/class_e_stage.png |
+| tuning_array | 60609 um^2 | doc/tuning_array.png |
+
+![class_e_stage](doc/class_e_stage.png)
+
+![tuning_array](doc/tuning_array.png)
+
+- The stage has cascode rows above and below the two switch rows, with metal 3 stripes between
+  them, guard-ring taps to vss beside the switch, a metal 4 vss plate over the switch, and the drain
+  on 4 um metal 4 bars into a 6 um spine.
+- The array's bits are built from one 12.8 um unit MIM, placed `D 2 1 2 0 2 1 2 D` with a dummy at
+  each end, under eight fixed cells. Each switch pair is two rows in one p-well with its p-tap ring,
+  inside its own deep n-well with an n-tap ring.
+
+The envelope model, the logic's testbench and flow, and the planted faults in the circuits and the
+logic are not built yet.
 
 ## Pins
 
@@ -97,7 +148,9 @@ low and strobes on each rising edge, and its latch holds `reached` until the nex
 counter runs on clk delayed by eight kit delay buffers (2.4 ns at fast_cold, 3.1 ns at tt, 4.2 ns
 at slow_cold), so it reads a settled latch. The first delayed edge after a trigger rises captures
 it, returns the code to 0, starts a search and raises `clear` for one period. From the rise of
-`clear` the detector grounds its hold node for about 5.6 ns. On each later delayed edge the counter
+`clear` the detector ties its hold node to the replica's hold, which sits at the trip level, for
+about 8.5 ns (10 ns at slow_hot), until the port has left the previous code's level. On each later
+delayed edge the counter
 locks if reached is high or the code is 7, and otherwise counts up. Each code bit turns off about
 0.4 ns after the counter edge and turns on about 1 ns later still, so a carry never passes through
 a higher code. A code is judged about 15 ns after it changes. A trigger during a search restarts
@@ -109,31 +162,38 @@ thick-oxide cascode whose gate is on vdd18. The transformer's 15 nH primary is t
 secondary (k = 0.7) drives the output filter from its hot end, and its cold end returns to vss
 through the tuning array. The filter is a 90 degree T that presents 25 ohm to the secondary loop
 for the 50 ohm port, with a second-harmonic trap in its shunt arm. The low loop resistance keeps the
-array voltage near 2.2 to 2.4 V at the highest power. The array has a fixed 2.2 pF and bits of 0.34,
-0.67 and 1.34 pF, each a MIM to a node that a stacked pair of nfet_01v8 switches to vss. Both
+array voltage near 2.2 to 2.4 V at the highest power. The array has a fixed 1.99 pF (the drawing adds about 0.3 pF
+on the cold node) and bits of 0.34, 0.67 and 1.34 pF, each a MIM to a node that a stacked pair of nfet_01v8 switches to vss. Both
 switches of a pair share one p-well in one deep n-well, biased at 0.4·vdd18, and each gate is
 bootstrapped to its drain and source so that an off gate follows the RF midpoint.
 
 ## Departures from the plan
 
-- The feed is 15 nH and the shunt MIM 0.5 pF, not 34 nH and 0.45 pF, because the series array
-  reflects a shunt capacitance of about Q·G that the plan's network did not count.
+- The feed is 15 nH and the shunt MIMs give about 0.26 pF beside the 0.35 pF that the drawn stage
+  adds on the drain, not 34 nH and 0.45 pF, because the series array reflects a shunt capacitance of
+  about Q·G that the plan's network did not count.
 - The output filter matches the port to 25 ohm, not 50 ohm, and the secondary is halved, so that the
   array holds about 0.7 of the voltage that a 50 ohm loop gives at the same series Q.
 - The counter's delayed edge comes 2.4 to 4.2 ns after the strobe, not 3 to 5.5 ns, so that the code
   still changes 14 ns before the next strobe at slow_cold.
-- The detector holds about 1 pF and decays at about 6 mV/ns (its 6 uA sink, by design values), not
-  at most 2 mV/ns. A 2 mV/ns follower could not settle within a clock, so the hold node is reset
+- The detector holds about 1 pF and decays at about 18 mV/ns (its 18 uA sink, by design values),
+  not at most 2 mV/ns. A 2 mV/ns follower could not settle within a clock, so the hold node is reset
   from `clear` on every captured trigger and a two-section filter takes the ripple.
-- The detector's reset is a 5.6 ns one-shot from `clear`, not a 2 ns pulse from the rise of search.
+- The detector's reset is a one-shot of about 8.5 ns from `clear` that ties the hold to the
+  replica's hold, not a 2 ns pulse from the rise of search that grounds it.
 - rf_en enters power_control, which holds code 0 and ignores triggers while it is low.
 - The detector's deep n-wells sit on their followers' sources, not on a bias, so the followers'
   p-well junctions are shorted and only the deep n-well to substrate junctions are instanced. On
   vdd18 the kit's p-well diode model drew microamperes in transient, most likely the same roundoff
   through its series resistance that the design failures note under "Phantom current, comparator
   overshoot and CI time".
-- Each array body returns to vss through 1.7 kohm, because with the kit's well diodes an off body
-  drifted by volts through larger resistors in simulation.
+- Each array body returns to vss through about 3.8 kohm, because with the kit's well diodes an off
+  body drifted by volts through much larger resistors in simulation.
+- The array's well junctions stand in an undrawn leaf, array_wells, on the drawn array's labelled
+  body and well ports, because the kit's extraction gives them no device.
+- Both drawn blocks are simulated from one merged extraction (layout/extract.tcl, `make pex`),
+  capacitance only, with parallel fingers joined into one device. Finger by finger a codes run took
+  about five times as long. The sign-off tool checks that this netlist matches the schematic.
 
 ## Use
 
@@ -142,9 +202,13 @@ Icarus Verilog and Tcl. Its last line is the verdict, and only SIGNOFF PASS mean
 
 ```
 make lock      # the whole circuit at the typical corner, through signoff sim
-make test      # the project's own tests, then signoff run on signoff/azutune.toml
+make layout    # the drawn blocks' GDS from their Magic scripts, in build/gds
+make test      # the project's own tests, then signoff run on each configuration in signoff/
 ```
 
 `make codes`, `make trip` and `make kick` run the other benches at one corner (`CORNER=slow_cold`, for
-example).
+example). `make crossings` runs the codes and kick benches at the crossings of the specification's
+ranges, and `make tolerances` reruns the lock bench's tt, 2.3 V deck at ngspice's default
+tolerances, both outside CI. `make pictures` renders doc/class_e_stage.png and doc/tuning_array.png
+with KLayout's Python module.
 What is not met or not built yet is listed, with its reason, in `signoff/pending`.

@@ -19,7 +19,10 @@ the detector's load. The kick bench holds the detector and the comparator on the
 ## Results
 
 The figures below come from `make crossings` on commit 27b9566, with the stage and the array
-simulated from their extraction (capacitance only). The same runs on the schematic, before the blocks
+simulated from their extraction (capacitance only). That was before the array's last retune for its
+off-pair loss (slower upper gates, larger body resistors, bit 2's pair MIM trimmed) and the
+detector's new reset, which came later in the same session; the crossings were not run again on
+them. The same runs on the schematic, before the blocks
 were drawn (commit 58b5d25), gave the same pattern and are not repeated here.
 
 | Crossing | Code 0 at 2.6 V | Code 7 at 2.0 V | Largest step | Drain peak | Off switch | Junction | Settling |

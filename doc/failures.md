@@ -67,6 +67,18 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **The trip bench took about 4.5 minutes a run** in the clean-clone run of f27e4f6, 34 runs of it. Scratch runs of its tt deck with `rusage` put 85 of 207 s on the second detector and comparator that only the kick figure needs, and 48 s of the rest on the three buf_8 cells that hold the static code (66 transistors evaluated at every step). Fix: the kick figure has its own short bench at the four corners, the trip bench drives its static code lines from sources behind 1 kohm, and its ramp spans 0.8 dB in 320 ns at every corner (the mismatch samples now spread far less than that). A run of the trip bench then took about 60 s. The lock bench ends at 1060 ns rather than 1140 ns: its searches start 40 and 60 ns earlier, rf_en falls at 960 ns, and the idle check watches 50 ns after its trigger. A first cut that let rf_en fall at 890 ns cut off the third search at tt and 2.0 V, where the restart comes late and the relock needs a second full search. The clean-clone runs of 7b53bc5 and 8b8d8b7 spent about 210 and 174 CPU minutes in `signoff run` (lock 148 and 127, trip 39 and 29, kick 6 and 5, codes 17 and 13), against 330 for f27e4f6 and 220 for the first cut.
 - **A shared operating-point check read no nodes in the known-answer tests.** The check moved from the four measure files into one included file, which looped over a node list held in a variable, and every false-operating-point case then read op_ok = 1. In a file that a deck includes, ngspice takes a `$` after a space as the start of a comment, so `foreach node $op_nodes` lost its list (this is probably also why `$bit` read empty in the codes measure earlier). The sign-off tool writes the measures into its decks and was not affected. Fix: each measure file keeps its node list in its own `foreach` and includes the one-node check inside the loop, which names nodes only inside parentheses or quotes; the test runner also sets ROOT for ngspice, which reads the nested includes itself. The shared check fails a NaN start in all four benches, where the lock, trip and kick copies had passed one.
 
+## Detector recovery
+
+Figures in this section are from `signoff sim` on the schematic, and from a scratch bench outside
+the repository that replays a port recorded from the real chain into the detector and comparator.
+
+- **The loop locked one code late at full charge.** After a capture the hold was grounded for 5.6 ns and came back near its level only about 30 ns later, so det was still rising at the first strobes. At tt and 2.6 V the port sat at 12.15 dBm at the code-1 strobe, 0.5 dB above the trip, and the loop locked code 2 at 12.65 dBm. Later, with the drawn array, the same detector locked two codes late at slow_hot and 2.6 V, at 13.04 dBm, over the power limit. Three attempts followed.
+- **Attempt 1: reset to just below the replica.** The pulse pulled the hold 15 to 25 mV below the replica's level, and the ripple filter went from 35 to 14 kohm. late_codes read 0 at tt and slow_hot, but a restart from a steady port read code 0 low at slow_hot and 2.6 V, so the relock landed on code 1 and `locked` read 0. The hold had 8.4 ns to climb about 35 mV with a time constant near 7 ns, and the filter and the preamplifier added about 5 ns more.
+- **Attempt 2: reset to the replica's hold, three times the sink current.** The restart case read right, but at slow_hot and 2.3 V a capture from code 5 locked code 0 at 10.87 dBm. For about 8 ns after the code edge the port stays 0.3 to 0.8 dB above its settled level, the pulse ended before it fell, and the hold (about 5 ns, in moderate inversion) and the preamplifier (about 3.3 ns) carried the old level into the first strobe.
+- **Attempt 3, kept.** Attempt 2 with the one-shot lengthened to about 8.5 ns (10 ns at slow_hot), so that the pulse ends after the port has fallen, and the ladder retrimmed by 0.06 dB. Both cases then read right at the first strobe, and late_codes read 0 at tt and slow_hot (all three supplies). The window for the pulse's end is narrow: at slow_hot and 2.3 V an end 2 ns earlier or 2 ns later than now read wrongly in the scratch bench.
+- **Attempt 3 misses at slow_cold and 2.3 V on the drawn core.** In the clean-clone run of 4d2ac04 the second search, a capture from code 5 after the recharge, locked code 0 at 11.44 dBm, below the trip, and the restart then relocked code 1 at 11.95 dBm, so `locked_all` read 0 there. The attempt was tried on the scratch bench and the lock bench at slow_hot and tt only. The likely cause is the one of attempt 2, a pulse that ends before the port has fallen, but it was not confirmed. Not fixed: listed with its figure.
+- **The lock bench's restart could not be captured when code 0 reads reached at its first strobe.** The counter takes a trigger only as a rise between two of its edges, and the third search's own trigger is still high at its capture edge, so a restart that rose before the next edge was lost and the search locked without it. Fix: the restart fires after 605 ns on reached while either search or locked is high, so that case becomes a retrigger from the locked code.
+
 ## Drawn core
 
 Figures in this section come from `signoff sim` and `signoff run` on the drawn blocks (their extraction, capacitance only) unless an entry says schematic.
@@ -85,3 +97,8 @@ Figures in this section come from `signoff sim` and `signoff run` on the drawn b
 - **The kit's extraction has p-well over deep n-well and deep n-well to substrate as linear area capacitance** (120 aF/um^2 each) and no junction device. Fix: the junction diodes stand in the undrawn leaf array_wells on the drawn block's body and well ports. pw2dn keeps its perimeter and 69 % of its area (the kit's 0.38 fF/um^2 less the extraction's 0.12), and ps2dn keeps its perimeter and a token 1 um^2, because its kit bottom (0.08 fF/um^2) is below the extraction's linear figure. Both still conduct forward and carry nonlinear charge.
 - **xhigh_po shorter than the kit draws.** The 1.7 kohm body resistors were 0.26 um long, and the kit draws xhigh_po no shorter than 0.5 um. Fix: 0.69 um wide at 0.58 um long (about 2.08 kohm), and the same for the 3 kohm hub resistor. The body resistors were later doubled in length (next entry).
 - **The array lost too much in its off pairs.** Its own row (series resistance at 915 MHz, every code, at most 1.48 ohm) read 1.77 ohm at code 0 at tt and 2.17 ohm at fast_cold on the drawn array. Bit 2's upper gate resistor (0.92 kohm) sat near the loss peak of its 280 fF bootstraps (about 620 ohm at 915 MHz), and the 2.1 kohm bodies took about a quarter of the rest. Attempts, each on the extracted array: bit 2's gate resistors alone at 2.4 to 12 times (fast_cold code 0 at 1.92 to 1.43 ohm, but slow_cold settling 10.7 to 18.3 ns against 14 ns); every gate resistor at two or three times (1.69 or 1.43 ohm, settling 11.7 or 15.0 ns); every gate and the bodies doubled (1.39 ohm, but the off switch at 1.207 V and the carry overshoot at 0.155 dB); upper gates only with the bodies doubled (1.33 ohm, off switch 1.2003 V). Fix: the upper gates at two to three times the lower ones (about 10, 5.0 and 2.7 kohm), bodies at about 3.8 kohm, and bit 2's drain to middle MIM trimmed from 16.4 to 15.6 um. Code 0 then reads 1.07 ohm at tt and 1.32 ohm at fast_cold, with settling at most 12.3 ns (slow_cold) and the off switch at 1.19 V.
+
+## Crossings and tolerances
+
+- **The kick bench read no kick at the crossings.** Its ramp start is picked per corner from vdd18 and the temperature, which at the crossings puts the port above the trip from the first strobe, so kick_error prints its no-crossing value. Not fixed: the comparator's overshoot and operating point were read there, and the case is listed.
+- **The default-tolerance rerun lost its reference run.** benches/tolerances.tcl changed into the copied run's folder and then opened the reference log by a relative path. Fix: the script makes the simulation folder absolute first. The figures of that run were read from the two logs by hand.

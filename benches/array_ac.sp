@@ -1,16 +1,10 @@
 * array_ac: series impedance of the tuning array from cold to vss at 915 MHz, every code
 
 * SUPPLY AND CODE LINES
-* The code is static, each line a source behind 1 kohm as in the chain.
 .param code=0
 Vrail rail18 0 {vdd18}
 Rrail rail18 vdd18 0.5
-Vbit0 bit0 0 {vdd18*(code-2*floor(code/2))}
-Vbit1 bit1 0 {vdd18*floor((code-4*floor(code/4))/2)}
-Vbit2 bit2 0 {vdd18*floor(code/4)}
-Rcode0 bit0 code0 1k
-Rcode1 bit1 code1 1k
-Rcode2 bit2 code2 1k
+.include $ROOT/benches/code_lines.inc
 
 * DUT
 * A 1 A AC current into cold reads the impedance as v(cold). The 1 Gohm return gives cold its DC path.

@@ -127,34 +127,22 @@ XCrep rep vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 Cwire_det det vss 3f   ; 50 um to the comparator
 Cwire_rep rep vss 3f
 
-* CLEAR ONE-SHOT
-* The delay uses a MOS gate capacitor, not a MIM, because its corner spread is
-* smaller and ss gives thicker oxide while the poly resistor reads high. The RC
-* node is read by a pfet-heavy inverter that trips near the top of the ramp, so
-* slow transistors also trip earlier.
-* The pulse lasts about 8.5 ns at tt and 10 ns at slow_hot, so that it ends after the port has
-* fallen from the previous code, which stays 0.3 to 0.8 dB high for about 8 ns after the code edge.
-* With the 7 ns pulse the hold followed that high port from the trip level and code 0 read
-* reached at the first strobe. A pulse that ends much later leaves the hold and the preamplifier
-* too little time to move off the trip before the strobe.
-XRdelay clear delay vss sky130_fd_pr__res_xhigh_po_0p35 l=8.1                   ; 55 kohm
-XCdelay vss delay vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; about 200 fF
-XMlate_p late_n delay vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMlate_n late_n delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMpulse_p1 pulse_n clear vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpulse_p2 pulse_n late_n vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpulse_n1 pulse_n clear pulse_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpulse_n2 pulse_stack late_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* CLEAR BUFFER
+* clear is high from the trigger's rise to the capture edge, while the code lines already sit at 0,
+* so the reset follows it directly. The port has 12 to 14 ns to fall before the hold is released,
+* and the hold and the preamplifier 16 to 18 ns to move off the trip before the first strobe.
+XMpulse_p pulse_n clear vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpulse_n pulse_n clear vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMdrive_p discharge pulse_n vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdrive_n discharge pulse_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * RESET
-* The pulse ties the hold to the replica's hold, which is the trip level itself, so after a capture
+* The reset ties the hold to the replica's hold, which is the trip level itself, so after a capture
 * or a restart the hold starts at the trip and moves toward the new port level from there, and its
 * first reading is on the right side of the trip however far it has come. The replica follower
-* carries 180 uA and takes back the hold's charge within a nanosecond of the pulse's end.
+* carries 180 uA and takes back the hold's charge within a nanosecond of the reset's end.
 * A retrigger can leave the port 3 dB below the level that the hold holds, so the switch must pull
-* the hold down by about 150 mV within the pulse.
+* the hold down by about 150 mV within the reset.
 XMreset_switch peak discharge peak_rep vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * The switch leaves about -2 mV on the hold as it opens, which the hold only regains with its slow
@@ -166,8 +154,8 @@ XMdummy_drive_n discharge_n discharge vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.
 XMdummy peak discharge_n peak vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * FILTER RESET
-* The pulse also ties both ripple filters together, so det minus rep is zero from the rise of
-* clear. The comparator's preamplifier then forgets the previous code's level for the whole pulse,
+* The reset also ties both ripple filters together, so det minus rep is zero from the rise of
+* clear. The comparator's preamplifier then forgets the previous code's level for the whole reset,
 * not only from when det has followed the hold down. Both sides see the same switch, so its
 * charge lands as common mode.
 XMshort_middle middle discharge middle_rep vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -178,6 +166,6 @@ XMshort_det det discharge rep vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=
 * the rails, so each starts from its expected value at vref = 1.64 V.
 .nodeset v(gate_rep_bias)=1.48 v(gate_det_bias)=0.98 v(gate_rep)=1.48 v(gate_det)=0.98
 .nodeset v(bias_gate)=0.6 v(peak)=0.5 v(middle)=0.5 v(det)=0.5
-.nodeset v(peak_rep)=0.8 v(middle_rep)=0.8 v(rep)=0.8 v(delay)=0
+.nodeset v(peak_rep)=0.8 v(middle_rep)=0.8 v(rep)=0.8
 
 .ends peak_detector

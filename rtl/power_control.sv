@@ -18,11 +18,17 @@ module power_control (
     logic       rf_meta, rf_sync;
     logic       trigger_q;
     logic [2:0] code_q;
-    logic       search_q, locked_q, clear_q;
+    logic       search_q, locked_q;
     logic       capture;
 
-    assign capture = trigger && !trigger_q;
+    // A trigger that is high now and was low at the last counter edge. From its rise to the capture
+    // edge the code lines sit at 0 and the detector is held at the trip level, so the port falls
+    // before the search starts rather than after it.
+    assign capture = rf_sync && trigger && !trigger_q;
 
+    // SYNCHRONISER AND TRIGGER EDGE
+    // trigger_q stays low until rf_en is synchronised, so a trigger held high across reset or the
+    // start of a burst is captured once the loop may run.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             rf_meta   <= 1'b0;
@@ -31,42 +37,38 @@ module power_control (
         end else begin
             rf_meta   <= rf_en;
             rf_sync   <= rf_meta;
-            trigger_q <= trigger;
+            trigger_q <= rf_sync && trigger;
         end
     end
 
+    // SEARCH
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             code_q   <= 3'd0;
             search_q <= 1'b0;
             locked_q <= 1'b0;
-            clear_q  <= 1'b0;
         end else if (!rf_sync) begin
             code_q   <= 3'd0;
             search_q <= 1'b0;
             locked_q <= 1'b0;
-            clear_q  <= 1'b0;
         end else if (capture) begin
             code_q   <= 3'd0;
             search_q <= 1'b1;
             locked_q <= 1'b0;
-            clear_q  <= 1'b1;
-        end else begin
-            clear_q <= 1'b0;
-            if (search_q) begin
-                if (reached || code_q == 3'd7) begin
-                    search_q <= 1'b0;
-                    locked_q <= 1'b1;
-                end else begin
-                    code_q <= code_q + 3'd1;
-                end
+        end else if (search_q) begin
+            if (reached || code_q == 3'd7) begin
+                search_q <= 1'b0;
+                locked_q <= 1'b1;
+            end else begin
+                code_q <= code_q + 3'd1;
             end
         end
     end
 
-    assign code   = rf_sync ? code_q : 3'd0;
-    assign search = rf_sync & search_q;
-    assign locked = rf_sync & locked_q;
-    assign clear  = rf_sync & clear_q;
+    // OUTPUTS
+    assign code   = (rf_sync && !capture) ? code_q : 3'd0;
+    assign search = rf_sync && search_q;
+    assign locked = rf_sync && locked_q && !capture;
+    assign clear  = capture;
 
 endmodule

@@ -23,7 +23,6 @@ Vpeak peak 0 {level}
 Vpeak_rep peak_rep 0 {level}
 Vmiddle middle 0 {level}
 Vmiddle_rep middle_rep 0 {level}
-Vdelay delay 0 {level}
 .ends
 .subckt trip_fake_comparator level=1.0 pre_kick=0
 Vbias bias 0 {level}

@@ -82,3 +82,6 @@ signoff: rtl layout pex
 
 clean:
 	rm -rf build
+
+# Model and logic targets
+-include mk/*.mk

@@ -3,9 +3,13 @@
 
 * SUPPLIES
 * The storage capacitor starts a droop below {vdd} (never under 2.0 V), then recharges to {vdd}
-* while the code is held, so the second search starts from a code above the target.
+* while the code is held, so the second search starts from a code above the target. After the
+* second lock a servo lowers it until the held code sits 0.2 dB under the design trip, and the
+* third search starts from there.
 .param vlow={max(2.0, vdd-0.3)}
-Vstore store_ideal 0 pwl(0 {vlow} 310n {vlow} 350n {vdd})
+Vplan store_plan 0 pwl(0 {vlow} 310n {vlow} 350n {vdd})
+Bstore store_src 0 V = v(store_plan) - v(droop)
+Vstore store_ideal store_src 0
 Rstore_esr store_ideal vstore 0.1
 Vrail rail18 0 {vdd18}
 Rrail rail18 vdd18 0.5
@@ -25,29 +29,35 @@ Rref vref_src vref 100
 Vrf_in rf_in_src 0 pulse(0 {vdd18} 20n 100p 100p 0.446n 1.0929n 860)
 Rrf_in rf_in_src rf_in 50
 
-* scheduled triggers: droop search, retrigger after recharge, a third search, and one while rf_en is low
-Vtrig trig_plan 0 pwl(0 0 110n 0 110.2n {vdd18} 130n {vdd18} 130.2n 0
+* TRIGGERS
+* Droop search, retrigger after the recharge, retrigger after the servo's droop, a restart three
+* clocks into that search, and one while rf_en is low. The restart comes at a fixed time, so that
+* the relock is judged from a code unlike the second search's.
+Vtrig trig_src 0 pwl(0 0 110n 0 110.2n {vdd18} 130n {vdd18} 130.2n 0
 + 370n 0 370.2n {vdd18} 390n {vdd18} 390.2n 0
-+ 570n 0 570.2n {vdd18} 590n {vdd18} 590.2n 0
++ 710n 0 710.2n {vdd18} 730n {vdd18} 730.2n 0
++ 770n 0 770.2n {vdd18} 790n {vdd18} 790.2n 0
 + 1010n 0 1010.2n {vdd18} 1030n {vdd18} 1030.2n 0)
-
-* The restart follows the first report of reached in the third search by about 1 ns, before the
-* delayed counter edge on which the counter would lock. The third search's first strobe is at 600 ns,
-* and the latch still holds the second search's last report until then, so earlier reports are
-* ignored. A latch holds it to one shot.
-* The counter sees a trigger only as a rise between two of its edges, and the third search's own
-* trigger is still high at its capture edge (about 584 ns). A restart that rises before the next
-* edge (602.4 to 604.4 ns) is therefore lost. When code 0 reads reached at 600 ns, the search locks
-* on that edge, so the restart fires at 605 ns instead, after the lock, and the relock is then a
-* retrigger from the locked code 0.
-Bfire fire_drive 0 V = ((time > 605n && v(xdut.reached) > {vdd18/2} && (v(xdut.search) > {vdd18/2} || v(locked) > {vdd18/2})) || v(fire) > {vdd18/2}) ? {vdd18} : 0
-Rfire fire_drive fire 1k
-Cfire fire 0 1p
-Rfire_late fire fire_late 30k
-Cfire_late fire_late 0 1p
-Btrig trig_src 0 V = max(v(trig_plan), (v(fire) > {vdd18/2} && v(fire_late) < {vdd18/2}) ? {vdd18} : 0)
 Rtrig trig_src trigger 1k
 Ctrig trigger 0 100f
+
+* DROOP SERVO
+* An ideal meter demodulates the port at the carrier through two 3 ns poles an arm. From 565 ns
+* the store falls at 2 mV/ns while the meter reads above 11.45 dBm (1.1817 V of amplitude), and
+* then holds. The meter's lag leaves the held code 0.2 to 0.3 dB under the design trip.
+Bmeter_i meter_i_src 0 V = v(ant)*cos(2*pi*915e6*time)
+Rmeter_i1 meter_i_src meter_i1 1k
+Cmeter_i1 meter_i1 0 3p
+Rmeter_i2 meter_i1 meter_i 100k
+Cmeter_i2 meter_i 0 30f
+Bmeter_q meter_q_src 0 V = v(ant)*sin(2*pi*915e6*time)
+Rmeter_q1 meter_q_src meter_q1 1k
+Cmeter_q1 meter_q1 0 3p
+Rmeter_q2 meter_q1 meter_q 100k
+Cmeter_q2 meter_q 0 30f
+Bdroop 0 droop I = (time > 565n && 2*sqrt(v(meter_i)^2 + v(meter_q)^2) > 1.1817) ? 2e-6 : 0
+Cdroop droop 0 1p
+Rdroop droop 0 1e12
 
 * DUT AND LOAD
 * The ground is node 0 itself. Behind a 0 V source the kit's well diodes, whose series resistance

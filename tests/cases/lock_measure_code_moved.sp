@@ -1,4 +1,4 @@
-* lock measurement when the relock picks another code
+* lock measurement when the relock after the droop picks a lower code
 * expect lock_code#3 2 0
 * expect locked 0 0
 .param code3=2 second_lock=1 idle_lock=0 well_start=0.7

@@ -1,7 +1,7 @@
 * lock measurement when locked rises while rf_en is low
 * expect idle_ok 0 0
 * expect locked 1 0
-.param code3=3 second_lock=1 idle_lock=1 well_start=0.7
+.param code3=4 second_lock=1 idle_lock=1 well_start=0.7
 .include $ROOT/tests/cases/lock_waveforms.inc
 Bant ant 0 V = v(amplitude)*(sin(2*pi*915e6*time) + 0.3*sin(6*pi*915e6*time + 0.5))
 Rant ant 0 50

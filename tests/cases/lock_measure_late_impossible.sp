@@ -2,6 +2,7 @@
 * expect late_codes#1 3 0
 * expect late_codes#2 0 0
 * expect late_codes#3 99 0
+* expect early_codes#3 99 0
 .param code3=7 second_lock=1 idle_lock=0 well_start=0.7
 .include $ROOT/tests/cases/lock_waveforms.inc
 Vstair stair 0 pwl(0 0 120n 0 120.1n 0.6614 140n 0.6614 140.1n 0.6614 160n 0.6614 160.1n 0.8032

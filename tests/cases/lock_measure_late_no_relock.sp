@@ -6,8 +6,8 @@
 .include $ROOT/tests/cases/lock_waveforms.inc
 Vstair stair 0 pwl(0 0 120n 0 120.1n 0.6614 140n 0.6614 140.1n 0.6614 160n 0.6614 160.1n 0.8032
 +180n 0.8032 180.1n 0.8032 200n 0.8032 200.1n 0.8032 220n 0.8032 220.1n 0.8032 240n 0.8032
-+240.1n 0 700n 0 700.1n 0.6614 720n 0.6614 720.1n 0.8032 740n 0.8032 740.1n 0.8032 760n 0.8032
-+760.1n 0.8032 780n 0.8032 780.1n 0)
++240.1n 0 840n 0 840.1n 0.6614 860n 0.6614 860.1n 0.8032 880n 0.8032 880.1n 0.8032 900n 0.8032
++900.1n 0.8032 920n 0.8032 920.1n 0)
 Bant ant 0 V = (v(amplitude) + v(stair))*sin(2*pi*915e6*time)
 Rant ant 0 50
 .include $ROOT/benches/lock.measure

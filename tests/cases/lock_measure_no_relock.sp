@@ -1,6 +1,6 @@
 * lock measurement when the second search never locks
 * expect lock_clocks#2 99 0
-* expect-count pout_dbm 1
+* expect-count pout_dbm 0
 * expect locked 0 0
 .param code3=3 second_lock=0 idle_lock=0 well_start=0.7
 .include $ROOT/tests/cases/lock_waveforms.inc

@@ -1,5 +1,5 @@
-* Synthetic lock-bench waveforms with a known answer. Three locks at 7, 6.5 and 7.5 clocks after
-* their triggers (the third after a restart at 640 ns), codes 5, 3 and {code3}, amplitudes for 11,
+* Synthetic lock-bench waveforms with a known answer. Three locks at 7, 6.5 and 8 clocks after
+* their triggers (the third after a restart at 770 ns), codes 5, 3 and {code3}, amplitudes for 11,
 * 12 and 10 dBm in the three windows, 40 mA from a 2.3 V store and 5 mA from a 1.8 V rail. With
 * second_lock = 0 the second search never locks, and with idle_lock = 1 locked rises again at
 * 1050 ns, while rf_en is low. Inner nodes start at mid-rail, except bit 1's well, which starts at
@@ -10,18 +10,18 @@ Vrail vdd18 0 1.8
 Rrail vdd18 0 360
 
 Vtrigger trigger 0 pwl(0 0 110n 0 110.2n 1.8 130n 1.8 130.2n 0 370n 0 370.2n 1.8 390n 1.8 390.2n 0
-+ 570n 0 570.2n 1.8 590n 1.8 590.2n 0 640n 0 640.2n 1.8 660n 1.8 660.2n 0 1010n 0 1010.2n 1.8 1030n 1.8 1030.2n 0)
++ 710n 0 710.2n 1.8 730n 1.8 730.2n 0 770n 0 770.2n 1.8 790n 1.8 790.2n 0 1010n 0 1010.2n 1.8 1030n 1.8 1030.2n 0)
 Vlocked locked 0 pwl(0 0 250n 0 250.2n 1.8 380n 1.8 380.2n 0 500n 0 500.2n {1.8*second_lock}
-+ 580n {1.8*second_lock} 580.2n 0 790n 0 790.2n 1.8 970n 1.8 970.2n 0 1050n 0 1050.2n {1.8*idle_lock})
-Vcode0 code0 0 pwl(0 0 250n 0 250.2n 1.8 380n 1.8 380.2n 0 500n 0 500.2n 1.8 580n 1.8 580.2n 0
-+ 790n 0 790.2n {1.8*(code3-2*floor(code3/2))} 970n {1.8*(code3-2*floor(code3/2))} 970.2n 0)
-Vcode1 code1 0 pwl(0 0 500n 0 500.2n 1.8 580n 1.8 580.2n 0
-+ 790n 0 790.2n {1.8*floor((code3-4*floor(code3/4))/2)} 970n {1.8*floor((code3-4*floor(code3/4))/2)} 970.2n 0)
++ 710n {1.8*second_lock} 710.2n 0 930n 0 930.2n 1.8 990n 1.8 990.2n 0 1050n 0 1050.2n {1.8*idle_lock})
+Vcode0 code0 0 pwl(0 0 250n 0 250.2n 1.8 380n 1.8 380.2n 0 500n 0 500.2n 1.8 710n 1.8 710.2n 0
++ 930n 0 930.2n {1.8*(code3-2*floor(code3/2))} 990n {1.8*(code3-2*floor(code3/2))} 990.2n 0)
+Vcode1 code1 0 pwl(0 0 500n 0 500.2n 1.8 710n 1.8 710.2n 0
++ 930n 0 930.2n {1.8*floor((code3-4*floor(code3/4))/2)} 990n {1.8*floor((code3-4*floor(code3/4))/2)} 990.2n 0)
 Vcode2 code2 0 pwl(0 0 250n 0 250.2n 1.8 380n 1.8 380.2n 0
-+ 790n 0 790.2n {1.8*floor(code3/4)} 970n {1.8*floor(code3/4)} 970.2n 0)
++ 930n 0 930.2n {1.8*floor(code3/4)} 990n {1.8*floor(code3/4)} 990.2n 0)
 
 Vamplitude amplitude 0 pwl(0 0.5 255n 0.5 255.1n 1.12202 280n 1.12202 280.1n 0.5
-+ 505n 0.5 505.1n 1.25893 560n 1.25893 560.1n 0.5 795n 0.5 795.1n 1.0 840n 1.0 840.1n 0.5)
++ 505n 0.5 505.1n 1.25893 560n 1.25893 560.1n 0.5 935n 0.5 935.1n 1.0 980n 1.0 980.1n 0.5)
 
 * INNER NODES
 .subckt fake_array bit0_body bit0_well bit1_body bit1_well bit2_body bit2_well well_start=0.7
@@ -57,7 +57,6 @@ Vpeak peak 0 0.5
 Vpeak_rep peak_rep 0 0.8
 Vmiddle middle 0 0.5
 Vmiddle_rep middle_rep 0 0.8
-Vdelay delay 0 0
 .ends
 
 .subckt fake_comparator

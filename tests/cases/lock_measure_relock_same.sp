@@ -1,0 +1,9 @@
+* lock measurement when the relock after the droop holds the same code
+* expect lock_code#3 3 0
+* expect locked 0 0
+.param code3=3 second_lock=1 idle_lock=0 well_start=0.7
+.include $ROOT/tests/cases/lock_waveforms.inc
+Bant ant 0 V = v(amplitude)*(sin(2*pi*915e6*time) + 0.3*sin(6*pi*915e6*time + 0.5))
+Rant ant 0 50
+.include $ROOT/benches/lock.measure
+.end

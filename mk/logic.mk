@@ -1,0 +1,7 @@
+.PHONY: logic flow
+
+logic:
+	tclsh benches/logic/run.tcl
+
+flow:
+	tclsh flow/run.tcl

@@ -17,14 +17,22 @@ Vref vref_src 0 {vref}
 Rref vref_src vref 100
 Vclear clear 0 0
 
-* forced codes through the logic's own output cells, bit 2 turning on 1 ns after bits 0 and 1 turn off
+* CODE LINES
+* Forced codes through the product's code-line cells, so that each bit turns on about 1 ns after its
+* line rises and off at once. The lines return from code 7 to 0 at 270 ns, as at a capture.
 Vcode0 code0_src 0 pwl(0 0 60n 0 60.1n {vdd18} 90n {vdd18} 90.1n 0 120n 0 120.1n {vdd18} 150n {vdd18} 150.1n 0
-+ 180n 0 180.1n {vdd18} 210n {vdd18} 210.1n 0 240n 0 240.1n {vdd18})
-Vcode1 code1_src 0 pwl(0 0 90n 0 90.1n {vdd18} 150n {vdd18} 150.1n 0 210n 0 210.1n {vdd18})
-Vcode2 code2_src 0 pwl(0 0 151n 0 151.1n {vdd18})
-Xcode0 code0_src 0 0 vdd18 vdd18 code0 sky130_fd_sc_hd__buf_8
-Xcode1 code1_src 0 0 vdd18 vdd18 code1 sky130_fd_sc_hd__buf_8
-Xcode2 code2_src 0 0 vdd18 vdd18 code2 sky130_fd_sc_hd__buf_8
++ 180n 0 180.1n {vdd18} 210n {vdd18} 210.1n 0 240n 0 240.1n {vdd18} 270n {vdd18} 270.1n 0)
+Vcode1 code1_src 0 pwl(0 0 90n 0 90.1n {vdd18} 150n {vdd18} 150.1n 0 210n 0 210.1n {vdd18} 270n {vdd18} 270.1n 0)
+Vcode2 code2_src 0 pwl(0 0 150n 0 150.1n {vdd18} 270n {vdd18} 270.1n 0)
+Xcode0_delay1 code0_src 0 0 vdd18 vdd18 code0_delay1 sky130_fd_sc_hd__dlygate4sd3_1
+Xcode0_delay2 code0_delay1 0 0 vdd18 vdd18 code0_delay2 sky130_fd_sc_hd__dlygate4sd3_1
+Xcode0 code0_src code0_delay2 0 0 vdd18 vdd18 code0 sky130_fd_sc_hd__and2_4
+Xcode1_delay1 code1_src 0 0 vdd18 vdd18 code1_delay1 sky130_fd_sc_hd__dlygate4sd3_1
+Xcode1_delay2 code1_delay1 0 0 vdd18 vdd18 code1_delay2 sky130_fd_sc_hd__dlygate4sd3_1
+Xcode1 code1_src code1_delay2 0 0 vdd18 vdd18 code1 sky130_fd_sc_hd__and2_4
+Xcode2_delay1 code2_src 0 0 vdd18 vdd18 code2_delay1 sky130_fd_sc_hd__dlygate4sd3_1
+Xcode2_delay2 code2_delay1 0 0 vdd18 vdd18 code2_delay2 sky130_fd_sc_hd__dlygate4sd3_1
+Xcode2 code2_src code2_delay2 0 0 vdd18 vdd18 code2 sky130_fd_sc_hd__and2_4
 
 * DUT
 * The ground is node 0 itself. Behind a 0 V source the kit's well diodes, whose series resistance
@@ -40,7 +48,7 @@ Xdetector ant vref clear det rep vdd18 0 peak_detector
 Rload ant 0 50
 
 .param vref=1.64
-.tran 25p 270n 0 25p
+.tran 25p 300n 0 25p
 
 .include $ROOT/benches/codes.measure
 .end

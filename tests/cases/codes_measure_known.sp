@@ -35,7 +35,7 @@
 * expect-count well_forward_v 8
 * expect switch_forward_v 0.8 0.01
 * expect well_forward_v 0.2 0.01
-* expect-count settling_ns 7
+* expect-count settling_ns 8
 * expect settling_ns#1 5.1 0.35
 * expect settling_ns#2 9.1 0.35
 * expect settling_ns#3 3.1 0.35
@@ -43,7 +43,8 @@
 * expect settling_ns#5 7.1 0.35
 * expect settling_ns#6 4.1 0.35
 * expect settling_ns#7 10.1 0.35
-.param carry0=151.5n carry1=150n code2_rise=152n
+* expect settling_ns#8 6.1 0.35
+.param carry0=151.5n carry1=150n code2_rise=152n code2_fall=270n
 .param bit0_drain=1.1 bit0_gate=0.1 bit0_body=-0.3 bit0_well=0.7 bit0_well_swing=0.2 bit0_gate_start=0
 .param bit1_drain=0.1 bit1_gate=1.5 bit1_body=-0.05 bit1_well=0.7 bit1_well_swing=0.2
 .param bit2_drain=0.1 bit2_gate=0.1 bit2_body=-0.3 bit2_well=0.1 bit2_well_swing=0.3

@@ -11,7 +11,7 @@
 * expect switch_off_v#8 0 0.001
 * expect well_forward_v 0.25 0.01
 * expect settling_ns#4 12.1 0.35
-.param carry0=150n carry1=151.5n code2_rise=152n
+.param carry0=150n carry1=151.5n code2_rise=152n code2_fall=270n
 .param bit0_drain=0.1 bit0_gate=1.5 bit0_body=-0.05 bit0_well=0.7 bit0_well_swing=0.2 bit0_gate_start=0
 .param bit1_drain=0.1 bit1_gate=0.1 bit1_body=0.3 bit1_well=0.6 bit1_well_swing=0.55
 .param bit2_drain=1.1 bit2_gate=0.1 bit2_body=-0.3 bit2_well=0.7 bit2_well_swing=0.2

@@ -8,7 +8,7 @@
 * expect array_device_bit 2 0
 * expect switch_forward_v 0.8 0.01
 * expect well_forward_v -0.4 0.01
-.param carry0=151.5n carry1=150n code2_rise=152n
+.param carry0=151.5n carry1=150n code2_rise=152n code2_fall=270n
 .param bit0_drain=1.1 bit0_gate=0.1 bit0_body=-0.3 bit0_well=0.7 bit0_well_swing=0.2 bit0_gate_start=0
 .param bit1_drain=0.1 bit1_gate=1.5 bit1_body=-0.05 bit1_well=0.7 bit1_well_swing=0.2
 .param bit2_drain=0.1 bit2_gate=0.1 bit2_body=-0.3 bit2_well=1.0 bit2_well_swing=0.6

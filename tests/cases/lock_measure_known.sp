@@ -9,6 +9,7 @@
 * expect pout_dbm 12.0 0.02
 * expect-count pout_dbm 1
 * expect relock_pout_dbm 10.0 0.02
+* expect retrigger_dbm 3.98 0.02
 * expect drain_eff_pct 17.23 0.05
 * expect-count drain_eff_pct 1
 * expect supply_mw 101.0 0.1

@@ -2,11 +2,11 @@ current_design power_control
 
 # CLOCKS
 # The clk port carries the counter's clock, which the product takes from the chip's clk through
-# eight delay buffers. The virtual clock strobe is that undelayed clk, on which the comparator and
-# the trigger's driver run. It leads the port by 2.4 ns, the buffers' delay at the fast corner,
+# six delay buffers. The virtual clock strobe is that undelayed clk, on which the comparator and
+# the trigger's driver run. It leads the port by 1.8 ns, the buffers' delay at the fast corner,
 # which leaves reached the least time.
 set period 20.0
-set strobe_lead 2.4
+set strobe_lead 1.8
 
 create_clock -name clk -period $period [get_ports clk]
 create_clock -name strobe -period $period \
@@ -39,17 +39,16 @@ set_max_delay -ignore_clock_latency $period -from [get_ports {rf_en rst_n}]
 set_false_path -hold -from [get_ports {rf_en rst_n}]
 
 # OUTPUTS
-# The code lines are judged at the next strobe. At slow_cold the counter's edge comes 4.2 ns after
-# the strobe, a bit turns on through its delay gates 1.4 ns later, and the port then settles within
-# 12.3 ns on the extracted core, which leaves 2.1 ns. The budget counts from the registers' clock
-# pins. The tree's insertion delay adds to the delay chain ahead of the port, which must allow for it.
-set_max_delay -ignore_clock_latency 2.1 -from [get_clocks clk] -to [get_ports {code[*]}]
+# The code lines are judged at the next strobe. The product's co-simulation delays every output by
+# 2.3 ns from the clock port, tree included, and its benches hold the settling within the rest of
+# the period, so that delay is the bound here.
+set_max_delay 2.3 -from [get_clocks clk] -to [get_ports {code[*]}]
 
 # clear's rise comes from trigger, and the detector's reset is timed from that rise. Its fall and
 # the status outputs are read no earlier than the next strobe.
 set_max_delay 10.0 -from [get_clocks clk] -to [get_ports {clear locked search}]
 
-# The code lines fall, locked falls and clear rises straight from trigger. The port's fall and
-# the detector's reset that they start must end within a window about 4 ns wide, so each is held
-# to 2 ns after the driver's 1 ns.
+# The code lines fall, locked falls and clear rises straight from trigger. The port then has 12 to
+# 14 ns to fall before the capture edge, and the co-simulation delays these edges by 2.3 ns, so
+# each is held to 2 ns after the driver's 1 ns.
 set_max_delay 3.0 -from [get_ports trigger] -to [get_ports {code[*] clear locked}]

@@ -27,15 +27,19 @@ Vcode2 code2_src 0 pwl(0 0 150n 0 150.1n {vdd18} 270n {vdd18} 270.1n 0)
 Xcode0_delay1 code0_src 0 0 vdd18 vdd18 code0_delay1 sky130_fd_sc_hd__dlygate4sd3_1
 Xcode0_delay2 code0_delay1 0 0 vdd18 vdd18 code0_delay2 sky130_fd_sc_hd__dlygate4sd3_1
 Xcode0_gate code0_src code0_delay2 0 0 vdd18 vdd18 code0_gated sky130_fd_sc_hd__and2_4
-Xcode0 code0_gated 0 0 vdd18 vdd18 code0 sky130_fd_sc_hd__buf_16
+Xcode0 code0_gated 0 0 vdd18 vdd18 code0 sky130_fd_sc_hd__buf_8
 Xcode1_delay1 code1_src 0 0 vdd18 vdd18 code1_delay1 sky130_fd_sc_hd__dlygate4sd3_1
 Xcode1_delay2 code1_delay1 0 0 vdd18 vdd18 code1_delay2 sky130_fd_sc_hd__dlygate4sd3_1
 Xcode1_gate code1_src code1_delay2 0 0 vdd18 vdd18 code1_gated sky130_fd_sc_hd__and2_4
-Xcode1 code1_gated 0 0 vdd18 vdd18 code1 sky130_fd_sc_hd__buf_16
+Xcode1 code1_gated 0 0 vdd18 vdd18 code1 sky130_fd_sc_hd__buf_8
 Xcode2_delay1 code2_src 0 0 vdd18 vdd18 code2_delay1 sky130_fd_sc_hd__dlygate4sd3_1
 Xcode2_delay2 code2_delay1 0 0 vdd18 vdd18 code2_delay2 sky130_fd_sc_hd__dlygate4sd3_1
 Xcode2_gate code2_src code2_delay2 0 0 vdd18 vdd18 code2_gated sky130_fd_sc_hd__and2_4
-Xcode2 code2_gated 0 0 vdd18 vdd18 code2 sky130_fd_sc_hd__buf_16
+Xcode2 code2_gated 0 0 vdd18 vdd18 code2 sky130_fd_sc_hd__buf_8
+
+* The operating point starts the lines at their level at rest. Without it, at slow_cold and 2.3 V
+* Newton overflowed in a gate resistor's body expression before gmin stepping found the point.
+.nodeset v(code0)=0 v(code1)=0 v(code2)=0
 
 * DUT
 * The ground is node 0 itself. Behind a 0 V source the kit's well diodes, whose series resistance

@@ -16,4 +16,6 @@ Xfilter sec ant vss output_filter
 Xdetector ant vref clear det rep vdd18 vss peak_detector
 Xcomparator det rep clk reached vdd18 vss comparator
 Xcontrol clk rst_n trigger reached rf_en code0 code1 code2 search locked clear vdd18 vss power_control
+* the code lines start at their reset level, as the codes bench's do
+.nodeset v(code0)=0 v(code1)=0 v(code2)=0
 .ends

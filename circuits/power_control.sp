@@ -34,23 +34,24 @@ adac [code2_d code1_d code0_d search_d locked_d clear_d] [code2_v code1_v code0_
 
 * CODE LINES
 * Each bit turns off at once and turns on about 0.5 ns later (and2 with a copy through two delay
-* cells), so a carry never passes through a higher code. A buf_16 drives each line's decoupling MIM
+* cells), so a carry never passes through a higher code. A buf_8 drives each line's decoupling MIM
 * (up to 1 pF) and its gate resistors. With the and2_4 alone, bit 2's line took 10.8 ns to half
-* rail at slow_cold, and a carry into code 4 settled 18.6 ns after the logic's edge.
+* rail at slow_cold, and 4.4 ns with the buf_8. A buf_16 took 1.4 ns but made the whole-circuit
+* transient about four times slower, for a reason not found.
 xc0d1 code0_v  vss vss vdd18 vdd18 code0_d1 sky130_fd_sc_hd__dlygate4sd3_1
 xc0d2 code0_d1 vss vss vdd18 vdd18 code0_d2 sky130_fd_sc_hd__dlygate4sd3_1
 xc0g  code0_v code0_d2 vss vss vdd18 vdd18 code0_gated sky130_fd_sc_hd__and2_4
-xc0b  code0_gated vss vss vdd18 vdd18 code0 sky130_fd_sc_hd__buf_16
+xc0b  code0_gated vss vss vdd18 vdd18 code0 sky130_fd_sc_hd__buf_8
 
 xc1d1 code1_v  vss vss vdd18 vdd18 code1_d1 sky130_fd_sc_hd__dlygate4sd3_1
 xc1d2 code1_d1 vss vss vdd18 vdd18 code1_d2 sky130_fd_sc_hd__dlygate4sd3_1
 xc1g  code1_v code1_d2 vss vss vdd18 vdd18 code1_gated sky130_fd_sc_hd__and2_4
-xc1b  code1_gated vss vss vdd18 vdd18 code1 sky130_fd_sc_hd__buf_16
+xc1b  code1_gated vss vss vdd18 vdd18 code1 sky130_fd_sc_hd__buf_8
 
 xc2d1 code2_v  vss vss vdd18 vdd18 code2_d1 sky130_fd_sc_hd__dlygate4sd3_1
 xc2d2 code2_d1 vss vss vdd18 vdd18 code2_d2 sky130_fd_sc_hd__dlygate4sd3_1
 xc2g  code2_v code2_d2 vss vss vdd18 vdd18 code2_gated sky130_fd_sc_hd__and2_4
-xc2b  code2_gated vss vss vdd18 vdd18 code2 sky130_fd_sc_hd__buf_16
+xc2b  code2_gated vss vss vdd18 vdd18 code2 sky130_fd_sc_hd__buf_8
 
 * STATUS
 xosearch search_v vss vss vdd18 vdd18 search sky130_fd_sc_hd__buf_1

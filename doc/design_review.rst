@@ -387,3 +387,124 @@ that reading. The fix column gives what was done, with the run that shows it.
        capacitors, code 0 at 2.6 V gives 12.51 dBm with high ones), and the kick bench's ramp misses
        the trip there. Both are listed.
      - ``make crossings`` (outside CI), recorded in the Crossings notes
+
+Review of the drawn core
+------------------------
+
+Once the core was drawn and the whole circuit ran on its extraction, the clean-clone run of 4d2ac04
+missed ``locked_all`` at slow_cold. Its lock run there was repeated outside CI with the waveforms
+written out and read, which gave findings 1 to 6. The capture that finding 1 asks for changes the
+loop timing, so one reviewer who was given only the specification and the changed plan tried to
+break it by working cases by hand, without simulations, and found 7 to 11. Nothing was eased. The
+last column names the run or row that covers each finding. Figures marked as `signoff sim` runs
+come from single-corner runs on the drawn core (extracted stage and array, the other blocks as
+schematics) made while building this change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 14 26 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Capture from code 5 at slow_cold, 2.3 V: clear rises at 384.4 ns, code2 falls only at
+       387.2 ns, and the one-shot releases the hold at 392.4 ns with the port still about 1 dB above
+       code 0. det minus rep is -5.0 mV at the 400 ns strobe against -11 mV settled, so code 0
+       locks at 11.44 dBm, 0.21 dB under the trip, and the restart relocks code 1.
+     - breaks ``locked_all``
+     - The code lines return to 0 at the trigger's rise (while trigger is high and was low at the
+       last counter edge), and the detector's reset follows ``clear`` over the same window, to the
+       capture edge. The one-shot is removed. The port gets 12 to 14 ns to fall and the detector
+       16 to 18 ns to recover before the first strobe, with no cost in lock time.
+     - lock bench at every corner and supply (``locked_all``, ``early_codes``, ``late_codes``);
+       margin runs with the reset's end moved 3 ns each way (see the design failures,
+       "Capture and code lines")
+   * - 2
+     - An early lock passes every row when the restart also misreads, because the restart fired on
+       reached and two early reads agree. A held code just under the trip at a retrigger was never
+       simulated.
+     - hides 1
+     - ``early_codes``, the mirror of ``late_codes`` (a lock under code 7 whose power before its
+       strobe is under the trip less 0.3 dB). The restart comes at a fixed time, three clocks into
+       the third search. A servo droops the store after the second lock until the held code sits
+       0.2 dB under the trip, and the third search retriggers from there and must land higher.
+     - ``early_codes`` and ``locked_all`` at every corner and supply; ``retrigger_dbm`` printed
+   * - 3
+     - trigger_q samples the trigger on every counter edge while rf_en is not yet synchronised, so a
+       trigger within two clocks after rst_n or rf_en rises, or one held high while rf_en rises, is
+       absorbed and never captured.
+     - breaks ``lock_time`` for that trigger
+     - trigger_q stays low until rf_en is synchronised, so a trigger still high then is captured.
+       The pin table states that rf_en and rst_n must be high two clocks before a trigger of one
+       period.
+     - logic bench (``logic_bench``): a held trigger across rst_n and rf_en is captured, a
+       one-clock pulse inside the window is ignored
+   * - 4
+     - The co-simulated logic had 10 ps of delay, while the flow gives 0.57 ns of clock tree,
+       0.82 to 0.90 ns from clock to output and 2.29 ns from the clock port to the code outputs at
+       its slow corner. With that delay at slow_cold, 2.3 V and the eight-buffer clock, the second
+       search locked code 2 at 12.42 dBm instead of code 1 at 11.95 dBm.
+     - loop timing at slow_cold
+     - The co-simulation delays the logic's outputs by 2.3 ns at every corner, the flow bounds the
+       code outputs by that figure from the clock port, and the clock delay is six buffers instead of
+       eight (3.2 ns at slow_cold).
+     - ``flow_setup``; lock bench at every corner
+   * - 5
+     - The settling row timed only upward steps from a line's half-rail crossing, with buf_8
+       drivers, so it could not see the capture's downward step or the product's code-line cells.
+       Driven through the product's and2_4 cells and timed from the logic's edge, the carry into
+       code 4 at slow_cold, 2.0 V settled in 18.6 ns (5 of 21 steps over 14 ns), because bit 2's
+       line, with its 1 pF decoupling MIM and gate resistors, took 10.8 ns to reach half rail.
+     - breaks ``settling`` and the loop's upward steps at slow_cold
+     - The codes bench drives its lines through the product's cells, times every step from the
+       logic's edge and adds the step from code 7 to 0. A buf_8 now follows each and2_4 in the
+       product, which brings bit 2's line to half rail 4.4 ns after its gate's input.
+     - ``settling`` at every corner and supply (at most 12.8 ns at slow_cold in a `signoff sim`
+       codes run)
+   * - 6
+     - ``switch_junction_forward`` (0.73 V against 0.3 V) has had no attempt, and
+       ``array_device_voltage`` reads an on gate at the rail.
+     - own rows missed
+     - Both stay listed with their figures. Three attempts on the switch junctions are due once the
+       specification's parts have landed.
+     - ``switch_junction_forward``, ``array_device_voltage``
+   * - 7
+     - A trigger pulse shorter than a period during a search forces the code to 0 and ties det to
+       rep while it is high, and then no counter edge captures it, so the strobe under the tie can
+       resolve on offset and lock the current code (about 9 dBm at code 2, slow_cold, 2.0 V).
+     - breaks ``power_all`` for such a pulse
+     - The pin table requires a trigger to be high at a counter edge (one period, launched on a
+       falling edge), which the logic's clocking already assumes. A latch that remembers the rise
+       was not added, because its asynchronous set would make trigger a second clock.
+     - pin table; logic bench (one-period triggers)
+   * - 8
+     - A trigger launched on a rising edge either leaves the port 2.5 to 5 ns to fall before the
+       capture edge or misses it and locks after 9.1 to 9.25 clocks.
+     - breaks ``lock_time`` or gives early locks for such a trigger
+     - The pin table and the flow's constraints fix the launch on clk's falling edge
+       (``set_input_delay -clock_fall``). The loop is built and timed for that launch only.
+     - ``flow_setup``, ``flow_hold``; pin table
+   * - 9
+     - With 5.5 ns from the strobe to the counter edge at slow_cold, as the plan's budget table says,
+       the code settles at about 20 ns, after the strobe, and the detector 1 ns later.
+     - breaks ``settling`` at slow_cold
+     - The delay is 3.2 ns at slow_cold and the logic adds 2.3 ns, and settling is now read from the
+       logic's edge through the product's cells.
+     - ``settling``; lock bench at slow_cold
+   * - 10
+     - A trigger one clock after rst_n rises is sampled by a counter whose synchroniser is still low,
+       and is dropped.
+     - breaks a search after reset
+     - As 3: a held trigger is captured once rf_en is synchronised, and the pin table asks for rst_n
+       and rf_en high two clocks before a one-period trigger.
+     - logic bench
+   * - 11
+     - locked stays high for 12 to 15.5 ns after a trigger while the code pins read 0, and the paths
+       from trigger to the code lines and clear were unconstrained.
+     - logic bench checks and flow slack
+     - locked falls with the trigger's rise as the code lines do, and the flow holds trigger to the
+       code, clear and locked outputs to 3 ns.
+     - ``logic_bench``; ``flow_setup``

@@ -138,24 +138,27 @@ logic are not built yet.
 | locked | output | the search has ended and the code is held |
 | code[2:0] | output | array code, for observation |
 
-rf_en must be high, and RF running, for two clock periods before a trigger is launched, and must stay
-high until locked rises. A trigger while rf_en is low is ignored.
+rf_en and rst_n must be high, and RF running, for two clock periods before a trigger is launched,
+and rf_en must stay high until locked rises. A trigger must be high at one counter edge at least (one
+period, launched on a falling edge). A trigger while rf_en is low is ignored, and one that is still
+high once rf_en has been synchronised is captured then.
 
 ## Normal operation
 
 After rst_n the code is 0 (lowest power) and locked is low. The comparator precharges while clk is
 low and strobes on each rising edge, and its latch holds `reached` until the next strobe. The
-counter runs on clk delayed by eight kit delay buffers (2.4 ns at fast_cold, 3.1 ns at tt, 4.2 ns
-at slow_cold), so it reads a settled latch. The first delayed edge after a trigger rises captures
-it, returns the code to 0, starts a search and raises `clear` for one period. From the rise of
-`clear` the detector ties its hold node to the replica's hold, which sits at the trip level, for
-about 8.5 ns (10 ns at slow_hot), until the port has left the previous code's level. On each later
-delayed edge the counter
-locks if reached is high or the code is 7, and otherwise counts up. Each code bit turns off about
-0.4 ns after the counter edge and turns on about 1 ns later still, so a carry never passes through
-a higher code. A code is judged about 15 ns after it changes. A trigger during a search restarts
-it. Code 7 is judged by the eighth strobe after the capture, so a lock comes about 8.7 clocks after
-a trigger launched on a falling edge.
+counter runs on clk delayed by six kit delay buffers (1.8 ns at fast_cold, 2.3 ns at tt, 3.2 ns at
+slow_cold), so it reads a settled latch. From the trigger's rise the code lines sit at 0, locked is
+low, and `clear` is high, which ties the detector's hold node to the replica's hold at the trip
+level. The first delayed edge after the rise captures the trigger, starts a search at code 0 and
+ends `clear`. The port so has 12 to 14 ns to fall from the previous code before the hold is
+released, and the detector 16 to 18 ns to settle before the first strobe. On each later delayed edge
+the counter locks if reached is high or the code is 7, and otherwise counts up. The logic's outputs
+reach the code lines about 2.3 ns after the delayed edge at the slow corner (clock tree, clock to
+output and the output gate, from the flow). Each bit turns off at once and turns on about 0.5 ns
+later through two delay gates, so a carry never passes through a higher code, and a buf_16 drives
+each line. A trigger during a search restarts it. Code 7 is judged by the eighth strobe after the
+capture, so a lock comes about 8.8 clocks after a trigger launched on a falling edge.
 
 The stage is a parallel-circuit class-E. A 600 um thin-oxide switch sits under a 1200 um
 thick-oxide cascode whose gate is on vdd18. The transformer's 15 nH primary is the feed. Its 6.8 nH
@@ -174,13 +177,14 @@ bootstrapped to its drain and source so that an off gate follows the RF midpoint
   about Q·G that the plan's network did not count.
 - The output filter matches the port to 25 ohm, not 50 ohm, and the secondary is halved, so that the
   array holds about 0.7 of the voltage that a 50 ohm loop gives at the same series Q.
-- The counter's delayed edge comes 2.4 to 4.2 ns after the strobe, not 3 to 5.5 ns, so that the code
-  still changes 14 ns before the next strobe at slow_cold.
+- The counter's delayed edge comes 1.8 to 3.2 ns after the strobe, not 3 to 5.5 ns, and the logic's
+  outputs follow it by 2.3 ns (the flow's slow-corner figure, which the co-simulation takes), so that
+  the code still changes early enough for a 14 ns settling at slow_cold.
 - The detector holds about 1 pF and decays at about 18 mV/ns (its 18 uA sink, by design values),
   not at most 2 mV/ns. A 2 mV/ns follower could not settle within a clock, so the hold node is reset
-  from `clear` on every captured trigger and a two-section filter takes the ripple.
-- The detector's reset is a one-shot of about 8.5 ns from `clear` that ties the hold to the
-  replica's hold, not a 2 ns pulse from the rise of search that grounds it.
+  on every trigger and a two-section filter takes the ripple.
+- The code lines return to 0 at the trigger's rise, and the detector's reset follows `clear` from
+  that rise to the capture edge, not a 2 ns pulse from the rise of search that grounds it.
 - rf_en enters power_control, which holds code 0 and ignores triggers while it is low.
 - The detector's deep n-wells sit on their followers' sources, not on a bias, so the followers'
   p-well junctions are shorted and only the deep n-well to substrate junctions are instanced. On

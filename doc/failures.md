@@ -102,3 +102,15 @@ Figures in this section come from `signoff sim` and `signoff run` on the drawn b
 
 - **The kick bench read no kick at the crossings.** Its ramp start is picked per corner from vdd18 and the temperature, which at the crossings puts the port above the trip from the first strobe, so kick_error prints its no-crossing value. Not fixed: the comparator's overshoot and operating point were read there, and the case is listed.
 - **The default-tolerance rerun lost its reference run.** benches/tolerances.tcl changed into the copied run's folder and then opened the reference log by a relative path. Fix: the script makes the simulation folder absolute first. The figures of that run were read from the two logs by hand.
+
+## Capture and code lines
+
+Figures in this section come from `signoff sim` runs on the drawn core at the commit that made each
+fix, and from scratch decks outside the repository that the entries name.
+
+- **An early lock after a capture from a high code at slow_cold (`locked_all` 0 in the clean-clone run of 4d2ac04).** A fixed RC pulse from the capture edge tied the hold to the trip level for 8.5 to 10 ns. At slow_cold bit 2 turned off only 2.8 ns after the capture edge, so the pulse ended with the port still about 1 dB above code 0, and code 0 read reached at its strobe (11.44 dBm). A longer pulse would have left the detector too little time before the strobe at slow_hot. Fix: the code lines return to 0 at the trigger's rise, half a period before the capture edge, and the detector's reset follows `clear` until that edge. In the lock bench at slow_cold and 2.3 V the three searches then locked codes 5, 1 and 3 with `locked` 1 and `early_codes` 0 (commit e5bc1a5).
+- **The lock bench lost its store current with the droop servo.** The store became a B source, so `i(vstore)` no longer existed and every row of the run read nothing. Fix: a 0 V source named Vstore in series carries the current.
+- **A code-line driver too weak for bit 2.** Once the codes bench drove its lines through the product's cells and timed settling from the logic's edge, the carry into code 4 at slow_cold and 2.0 V settled 18.6 ns after the edge, and 5 of 21 steps missed 14 ns. The and2_4 took bit 2's line, with its 1 pF decoupling MIM and gate resistors, 10.8 ns to half rail (a scratch copy of that codes deck). A buf_16 after the and2_4 brought it to 1.4 ns and the settling to 11.7 ns, but the lock bench then ran about four times slower (a 130 ns slice of the tt deck took over 5 minutes against 58 s without it, and 71 s with a buf_8), for a reason we did not find. Fix: a buf_8 after each and2_4, 4.4 ns to half rail, and the codes bench at slow_cold read at most 12.8 ns.
+- **Newton overflowed in a gate resistor at the operating point.** With the buf_8 drivers the codes bench at slow_cold and 2.3 V printed "out of range for ^" in a res_xhigh_po body expression on code1's gate resistor before gmin stepping found the point, and the error voided the run. Fix: the code lines start the operating point at 0, their level at rest and after reset, in the codes bench and in the top level.
+- **The logic's own delay moved a lock one code up at slow_cold.** The co-simulation gave the logic 10 ps, while the flow gives 2.29 ns from the clock port to the code outputs at its slow corner. A scratch copy of the lock deck at slow_cold and 2.3 V with 2.3 ns locked the second search at code 2 (12.42 dBm) instead of code 1 (11.95 dBm). Every row still held, but the code had settled too late for its own strobe. Fix: the co-simulation takes 2.3 ns at every corner, the flow bounds the code outputs by it, and the counter's clock delay is six buffers instead of eight.
+- **The slow_hot lock runs took twice as long as tt's.** 200 ns slices of the lock deck at 2.3 V (scratch copies, outside the project) took 66,800 Newton iterations at slow_hot against 40,700 at tt for about the same 11,000 time points. At ss and 27 C the slice took 41,700, without the three p-well to deep n-well diodes of array_wells 37,600, without the deep n-well to substrate diodes 70,300, and with abstol at 1e-9 66,000. The kit's pw2dn diode at 70 C therefore costs the extra iterations. Not fixed: the diodes are the kit's devices and carry the well junction rows, and no setting that would cut their iterations was found.

@@ -4,14 +4,14 @@ module power_control_tb;
 
     localparam real PERIOD      = 20.0;
     localparam real LATCH_DELAY = 0.45;   // strobe to reached valid
-    localparam real SETTLE_TIME = 12.3;   // code edge to a settled port, slowest corner
+    localparam real SETTLE_TIME = 12.8;   // code edge to a settled port, slowest corner
     localparam int  LOCK_CLOCKS = 9;
 
     // CLOCKS
-    // clk strobes the comparator. The counter runs on clk delayed by the eight delay buffers.
+    // clk strobes the comparator. The counter runs on clk delayed by the six delay buffers.
     logic clk         = 1'b0;
     logic counter_clk = 1'b0;
-    real  counter_delay = 3.1;
+    real  counter_delay = 2.3;
 
     always #(PERIOD / 2) clk = ~clk;
     always @(clk) counter_clk <= #(counter_delay) clk;
@@ -368,8 +368,10 @@ module power_control_tb;
     endtask
 
     // SEQUENCE
-    // Every case runs at the counter delays of the fast, typical and slow corners.
-    real delays[3] = '{2.4, 3.1, 4.2};
+    // Every case runs at the fast, typical and slow corners' delays from the strobe to the code edge:
+    // the six delay buffers (1.8, 2.3 and 3.2 ns) and the logic's own clock tree and clock to output
+    // (0.75 ns at the flow's fast corner, 2.3 ns at its slow one, about 1.2 ns between).
+    real delays[3] = '{2.6, 3.5, 5.5};
 
     initial begin
         #1;

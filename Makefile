@@ -72,6 +72,7 @@ test: own-tests signoff
 
 own-tests:
 	tclsh tests/run.tcl
+	tclsh tests/model.tcl
 
 # Each drawn block is signed off alone (DRC, LVS, its own row, the layout fault) before the whole
 # circuit runs on the extracted blocks.

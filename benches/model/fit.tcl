@@ -35,6 +35,9 @@ while {[gets $channel line] >= 0} {
         continue
     }
     foreach name $columns value $fields {
+        if {[catch {expr {$value + 0.0}}]} {
+            fail "fit.dat holds $value, which is not a number"
+        }
         lappend $name $value
     }
 }
@@ -181,6 +184,9 @@ while {[gets $channel line] >= 0} {
     }
 }
 close $channel
+if {[llength $logic_time] < 1000} {
+    fail "timing.dat holds only [llength $logic_time] points"
+}
 set counter_delay [median [delays logic_clk counter_clk 1 10e-9] "counter clock edge"]
 set on {}
 set off {}
@@ -432,9 +438,9 @@ proc hold_error {log_decay log_slope log_reset} {
             }
             set rate [expr {$decay*$charge + $tie*($r - $h)}]
             set derivative [expr {-$decay*$charge_slope/$slope - $tie}]
-            set h [expr {$h + 2*$step*$rate/(1 - 2*$step*$derivative)}]
             set sum [expr {$sum + ($h - $m)*($h - $m)}]
             incr n
+            set h [expr {$h + 2*$step*$rate/(1 - 2*$step*$derivative)}]
         }
     }
     return [expr {1e6*$sum/$n}]

@@ -17,6 +17,7 @@ proc fail {message} {
 }
 
 set root [pwd]
+source [file join [file dirname [info script]] figures.tcl]
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
     if {![info exists env($name)]} {
         fail "$name is not set; the bench runs under signoff"
@@ -84,17 +85,6 @@ proc finish {name} {
         fail "$name.sp: ngspice exited with $status (see $name.log)"
     }
     return $log
-}
-
-proc value {log name} {
-    if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $log -> number] || ![string is double -strict $number]} {
-        fail "the run printed no value of $name"
-    }
-    return $number
-}
-
-proc ns {seconds} {
-    return [format %.3fn [expr {$seconds*1e9}]]
 }
 
 # LOGIC CARD
@@ -196,53 +186,13 @@ write_deck replay.sp model_lock [list @SUPPLY@ "Vstore vstore 0 2.3" \
 set burst_log [finish [start burst]]
 set lock_log [finish [start model_lock]]
 
-proc locks {log} {
-    set found {}
-    foreach line [split $log \n] {
-        if {[lindex $line 0] eq "lock"} {
-            if {[lindex $line 3] eq "none"} {
-                fail "the model did not lock after the trigger at [ns [lindex $line 2]]s"
-            }
-            lassign $line - index trigger_time lock_time clocks code power supply
-            if {![string is double -strict $power] || $power <= 0} {
-                fail "no port power after the trigger at [ns $trigger_time]s"
-            }
-            lappend found [list $trigger_time $clocks $code [expr {10*log10($power)}] $supply]
-        }
-    }
-    return $found
-}
+set burst [burst_locks $burst_log]
+puts [burst_report $burst]
 
-set burst [locks $burst_log]
-if {[llength $burst] < 5} {
-    fail "the burst held only [llength $burst] triggers"
-}
-puts "Burst replay on the envelope model (1 uF from 2.6 V, trigger every 3 us)"
-puts [format "  %10s %8s %7s %5s %10s" trigger_us vstore clocks code port_dbm]
-set burst_error 0.0
-foreach lock $burst {
-    lassign $lock trigger_time clocks code dbm supply
-    puts [format "  %10.3f %8.3f %7.2f %5d %10.3f" [expr {$trigger_time*1e6}] $supply $clocks $code $dbm]
-    set burst_error [expr {max($burst_error, abs($dbm - 12))}]
-}
-puts "Worst locked power against 12 dBm over the burst, from the envelope model:"
-puts [format "burst_error_db = %.4f" $burst_error]
-
-set model_lock [locks $lock_log]
-if {[llength $model_lock] != 1} {
-    fail "the model's lock at 2.3 V gave [llength $model_lock] locks"
-}
-lassign [lindex $model_lock 0] - model_clocks model_code model_dbm
+lassign [single_lock $lock_log] - model_clocks model_code model_dbm
 puts [format "Envelope model at 2.3 V, trigger at 110 ns: code %d, %.2f clocks, %.3f dBm" $model_code $model_clocks $model_dbm]
 
 # AGREEMENT
 if {$corner eq "tt"} {
-    set log [finish lock]
-    set transistor_dbm [value $log transistor_dbm]
-    set transistor_code [value $log transistor_code]
-    set transistor_clocks [value $log transistor_clocks]
-    puts [format "Whole circuit on transistors at 2.3 V, trigger at 110 ns: code %d, %.2f clocks, %.3f dBm" \
-        [expr {int($transistor_code)}] $transistor_clocks $transistor_dbm]
-    puts "Locked power of the envelope model against the transistors at 2.3 V, tt:"
-    puts [format "lock_error_db = %.4f" [expr {abs($model_dbm - $transistor_dbm)}]]
+    puts [agreement_report $model_dbm [finish lock]]
 }

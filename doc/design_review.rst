@@ -508,3 +508,21 @@ schematics) made while building this change.
      - locked falls with the trigger's rise as the code lines do, and the flow holds trigger to the
        code, clear and locked outputs to 3 ns.
      - ``logic_bench``; ``flow_setup``
+   * - 12
+     - The Crossings notes came from 27b9566, before the array's last retune and the new capture,
+       and the kick bench read no kick there, because its ramp start is picked from vdd18 and the
+       temperature.
+     - figures of the crossings unknown
+     - ``make crossings`` was run again on 7b90c17. Settling misses 14 ns with high capacitors at
+       2.6 V (16.7 and 14.5 ns), the code range still cannot span both capacitor corners, and the
+       kick bench still reads no kick. The kick bench's ramp start was not changed.
+     - ``make crossings`` (outside CI), recorded in the Crossings notes; listed as crossing-settling,
+       crossing-range and crossing-kick
+
+The reviewer also worked these cases and found them sound: a capture from code 7 and from a held
+code just under the target at slow_cold, slow_hot and fast_cold (the tie to the replica is a wired
+maximum, so the released hold stays under the trip until a code at or above it arrives); a lock
+count of 8.65 to 8.78 clocks for a falling-edge launch; a capture edge that ignores the strobe taken
+under the tie; a trigger held for several clocks, a full-period trigger during a search, a trigger
+right after a lock and one while rf_en is low; rf_en rising two clocks ahead; and the old code
+showing for up to 0.3 ns at the capture edge through clock-to-output skew.

@@ -5,7 +5,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 DRAWN := $(filter-out extract,$(notdir $(basename $(wildcard layout/*.tcl))))
 
-.PHONY: all rtl layout pex pictures lock codes trip kick crossings tolerances test own-tests signoff clean
+.PHONY: all rtl layout pex pictures datasheet lock codes trip kick crossings tolerances test own-tests signoff clean
 
 all: rtl layout pex
 
@@ -31,6 +31,13 @@ build/pex/%.spice: build/gds/%.gds layout/extract.tcl
 	mkdir -p build/pex
 	cd build/pex && BLOCK=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl </dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	test -s $@
+
+# DATASHEET
+# Table and curves of doc/datasheet.md from a whole signoff run of the configuration, outside CI.
+datasheet:
+	@command -v gnuplot >/dev/null || apt-get install -y gnuplot-nox >/dev/null || \
+		{ echo "gnuplot is missing and could not be installed, so the curves cannot be drawn"; exit 1; }
+	tclsh doc/datasheet.tcl build/signoff/azutune
 
 pictures: layout
 	$(PYTHON_EXE) layout/picture.py $(DRAWN:%=build/gds/%.gds)

@@ -118,8 +118,36 @@ pictures are rendered from the GDS by `make pictures` (layout/picture.py) and co
   each end, under eight fixed cells. Each switch pair is two rows in one p-well with its p-tap ring,
   inside its own deep n-well with an n-tap ring.
 
-The envelope model, the logic's testbench and flow, and the planted faults in the circuits and the
-logic are not built yet.
+## Model, logic and faults
+
+The envelope model (model/azutune_envelope.va, compiled by OpenVAF) holds no carrier. It turns each
+code's array capacitance into the drain's load through the series-to-parallel conversion of the
+secondary loop, gives the port power from the class-E relation R = 1.365·Vdd²/P, draws the drain
+current from vstore, lags each code edge, and holds the detector against its replica with the
+capture's reset. Its parameters are fitted, at the corner being run, from chain runs of the drawn core
+at every code and at 2.0, 2.3 and 2.6 V (benches/model/fit.tcl, whose table the run's log prints).
+The model bench then replays a burst with the RTL counter in d_cosim, vstore falling from 2.6 V to
+2.0 V on a 1 uF store with a trigger every 3 us, and at tt it also runs the whole circuit on
+transistors through one search. The fit is degenerate in its network parameters, which pending
+lists as model-fit-physical.
+
+The logic is rtl/power_control.sv. Its self-checking Icarus testbench (benches/logic) drives a
+behavioural plant through random targets and supplies, restarts, held and short triggers, rf_en and
+reset during searches, at the code-edge delays of three corners, and a separate reset test fails on any
+unknown or floating output. flow/run.tcl takes it through the kit's stock OpenROAD flow on sky130hd
+at the slow and fast corners with a 5 % derate, and the co-simulation delays the logic's outputs by
+the flow's slow-corner 2.3 ns.
+
+Four faults are planted, each a patch applied by the sign-off tool to a copy of the project:
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| cascode gate bus without its via to the decoupling MIMs | tests/faults/cascode_gate_via.patch | LVS of class_e_stage |
+| replica follower at the kit's minimum length | tests/faults/replica_follower_length.patch | trip_shift_typical |
+| reference ladder's middle resistor drawn short | tests/faults/ladder_middle_length.patch | the model's burst row |
+| counter stepping on the edge that locks | tests/faults/late_lock_step.patch | logic_bench |
+
+The datasheet is doc/datasheet.md.
 
 ## Pins
 
@@ -202,15 +230,19 @@ bootstrapped to its drain and source so that an off gate follows the RF midpoint
 ## Use
 
 The project needs the sign-off command `signoff`, installed on this kind of machine, besides ngspice,
-Icarus Verilog and Tcl. Its last line is the verdict, and only SIGNOFF PASS means signed off.
+Icarus Verilog, OpenVAF, OpenROAD with its flow scripts, Magic, Netgen, KLayout and Tcl. Its last line is the verdict, and only SIGNOFF PASS means signed off.
 
 ```
 make lock      # the whole circuit at the typical corner, through signoff sim
+make logic     # the logic's testbench and reset test
+make flow      # the logic through the stock OpenROAD flow
 make layout    # the drawn blocks' GDS from their Magic scripts, in build/gds
 make test      # the project's own tests, then signoff run on each configuration in signoff/
 ```
 
-`make codes`, `make trip` and `make kick` run the other benches at one corner (`CORNER=slow_cold`, for
+`make burst` replays a burst on the envelope model at one corner and draws doc/burst.png, and
+`make datasheet` fills the datasheet's table and curves from a whole signoff run. `make codes`,
+`make trip` and `make kick` run the other benches at one corner (`CORNER=slow_cold`, for
 example). `make crossings` runs the codes and kick benches at the crossings of the specification's
 ranges, and `make tolerances` reruns the lock bench's tt, 2.3 V deck at ngspice's default
 tolerances, both outside CI. `make pictures` renders doc/class_e_stage.png and doc/tuning_array.png

@@ -1,5 +1,5 @@
-# Reruns one lock-bench run that signoff sim left behind, at ngspice's default tolerances, and
-# prints its figures beside the run's own. Usage: tclsh benches/tolerances.tcl SIM_FOLDER RUN
+# Reruns one lock-bench run that signoff sim left behind, at ngspice's default tolerances and at half
+# the time step, and prints its figures beside the run's own. Usage: tclsh benches/tolerances.tcl SIM_FOLDER RUN
 
 proc read_file {path} {
     set channel [open $path]
@@ -34,39 +34,50 @@ foreach needed [list [file join $source run.sp] [file join $source run.log] [fil
     }
 }
 
-# COPY WITH DEFAULT TOLERANCES
-# Only gear integration stays. The copy's own .spiceinit drops xtrtol, and HOME points at the copy
-# so that no other .spiceinit is read.
-set target ${source}_default_tolerances
-file delete -force $target
-file copy $source $target
-set deck [read_file [file join $target run.sp]]
-if {![regsub -line {^\.option seed=(\S+) .*$} $deck {.option seed=\1 method=gear} deck]} {
-    puts stderr "no .option line in $source/run.sp"
-    exit 1
+# RERUNS
+# One copy at ngspice's default tolerances with gear integration only, and one at the project's
+# tolerances with half the time step. Each copy has its own .spiceinit, and HOME points at the copy
+# so that no other .spiceinit is read. The default-tolerance copy's init drops xtrtol.
+proc rerun {suffix pattern replacement keep_xtrtol} {
+    global source sim_folder env
+    set target ${source}_$suffix
+    file delete -force $target
+    file copy $source $target
+    set deck [read_file [file join $target run.sp]]
+    if {![regsub -line $pattern $deck $replacement deck]} {
+        puts stderr "no line matching $pattern in $source/run.sp"
+        exit 1
+    }
+    write_file [file join $target run.sp] $deck
+    set init [read_file [file join $sim_folder spice .spiceinit]]
+    if {!$keep_xtrtol} {
+        regsub -all -line {^set xtrtol=.*$} $init {} init
+    }
+    write_file [file join $target .spiceinit] $init
+    set env(HOME) $target
+    if {[catch {exec sh -c "cd '$target' && ngspice -b run.sp" 2>@1} log]} {
+        write_file [file join $target run.log] $log
+        puts stderr "ngspice failed in $target, see its run.log"
+        exit 1
+    }
+    write_file [file join $target run.log] $log
+    return $log
 }
-write_file [file join $target run.sp] $deck
-set init [read_file [file join $sim_folder spice .spiceinit]]
-regsub -all -line {^set xtrtol=.*$} $init {} init
-write_file [file join $target .spiceinit] $init
 
-set env(HOME) $target
-cd $target
-if {[catch {exec ngspice -b run.sp 2>@1} log]} {
-    puts stderr "ngspice failed at default tolerances, see $target/run.log"
-    write_file run.log $log
-    exit 1
-}
-write_file run.log $log
+set defaults [rerun default_tolerances {^\.option seed=(\S+) .*$} {.option seed=\1 method=gear} 0]
+set half_step [rerun half_step {^\.tran 25p (\S+) 0 25p$} {.tran 12.5p \1 0 12.5p} 1]
 
 # COMPARISON
 set names {pout_dbm drain_eff_pct supply_mw}
-set loose [figures [read_file [file join $source run.log]] $names]
-set tight [figures $log $names]
+set project [figures [read_file [file join $source run.log]] $names]
+set tight [figures $defaults $names]
+set fine [figures $half_step $names]
 foreach name $names {
-    if {![dict exists $loose $name] || ![dict exists $tight $name]} {
-        puts stderr "$name missing from a run"
-        exit 1
+    foreach run [list $project $tight $fine] {
+        if {![dict exists $run $name]} {
+            puts stderr "$name missing from a run"
+            exit 1
+        }
     }
-    puts "$name project tolerances [dict get $loose $name] default tolerances [dict get $tight $name]"
+    puts "$name project [dict get $project $name] default tolerances [dict get $tight $name] half step [dict get $fine $name]"
 }

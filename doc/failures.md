@@ -114,3 +114,26 @@ fix, and from scratch decks outside the repository that the entries name.
 - **Newton overflowed in a gate resistor at the operating point.** With the buf_8 drivers the codes bench at slow_cold and 2.3 V printed "out of range for ^" in a res_xhigh_po body expression on code1's gate resistor before gmin stepping found the point, and the error voided the run. Fix: the code lines start the operating point at 0, their level at rest and after reset, in the codes bench and in the top level.
 - **The logic's own delay moved a lock one code up at slow_cold.** The co-simulation gave the logic 10 ps, while the flow gives 2.29 ns from the clock port to the code outputs at its slow corner. A scratch copy of the lock deck at slow_cold and 2.3 V with 2.3 ns locked the second search at code 2 (12.42 dBm) instead of code 1 (11.95 dBm). Every row still held, but the code had settled too late for its own strobe. Fix: the co-simulation takes 2.3 ns at every corner, the flow bounds the code outputs by it, and the counter's clock delay is six buffers instead of eight.
 - **The slow_hot lock runs took twice as long as tt's.** 200 ns slices of the lock deck at 2.3 V (scratch copies, outside the project) took 66,800 Newton iterations at slow_hot against 40,700 at tt for about the same 11,000 time points. At ss and 27 C the slice took 41,700, without the three p-well to deep n-well diodes of array_wells 37,600, without the deep n-well to substrate diodes 70,300, and with abstol at 1e-9 66,000. The kit's pw2dn diode at 70 C therefore costs the extra iterations. Not fixed: the diodes are the kit's devices and carry the well junction rows, and no setting that would cut their iterations was found.
+
+The capture's margin was read in named scratch runs outside CI, copies of the lock deck at 2.3 V on
+commit 362bc07 (drawn core). The first search ran at 1.9 V, so that the second search captured from a
+high code (code 6 at slow_cold, code 7 at slow_hot). The detector's clear input was replaced by clear
+ORed with a copy delayed 3 ns through an ideal line (the reset ends 3.0 ns later), or ANDed with the
+inverse of a copy delayed 10 ns (clear is 13.0 ns wide, so the reset ends 3.0 ns earlier). reached
+was read 1.8 ns after the first strobe of the second search, of the retrigger from the drooped held
+code and of the restart.
+
+| Corner | Reset end | Locks | First strobe after each capture |
+|---|---|---|---|
+| slow_cold | 3 ns earlier | 6, 1, 3 | not reached, all three |
+| slow_cold | as built | 6, 1, 3 | not reached, all three |
+| slow_cold | 3 ns later | 6, 1, none | not reached, all three |
+| slow_hot | 3 ns earlier | 7, 2, 3 | not reached, all three |
+| slow_hot | as built | 7, 2, 3 | not reached, all three |
+| slow_hot | 3 ns later | 7, 2, 3 | not reached, all three |
+
+Every first strobe read right, so the reset's end has at least 3 ns of margin either way at both
+corners. The slow_cold run with the later end stopped at 802.5 ns with a time step too small on the
+rf_in source, after the restart's first strobe and before its relock, and the two runs with the
+earlier end stopped after 1029 ns on the added B source, in the idle window. These stops are in the
+scratch copies' ideal delay and logic, which the product does not have, and were not chased.

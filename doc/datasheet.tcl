@@ -49,7 +49,7 @@ proc gnuplot {script} {
     if {[catch {exec gnuplot << $script} message]} { fail "gnuplot: $message" }
 }
 
-set terminal "set terminal pngcairo size 640,400 font 'sans,10'"
+set terminal "set terminal pngcairo noenhanced size 640,400 font 'sans,10'"
 
 # SPECIFICATION TABLE
 set table [string trim [read_text [file join $run spec table.md]]]
@@ -105,17 +105,17 @@ foreach corner [dict keys $points] {
 gnuplot "$script[join $plotted ,]"
 
 # TRIP SAMPLES
-set errors {}
-foreach {name log} [runs trip] {
-    if {![string match *slow_cold* $name] || ![regexp {[0-9]+$} $name]} { continue }
-    lappend errors [lindex [figures $log trip_error_db] 0]
-}
-if {[llength $errors] == 0} { fail "no trip samples at slow_cold" }
-set data [file join $plots trip.dat]
-set index 0
 set rows {}
-foreach value $errors { lappend rows "[incr index] $value" }
-write_text $data [join $rows \n]\n
+foreach {name log} [runs trip] {
+    if {![regexp {^slow_cold_sample_([0-9]+)$} $name -> sample]} { continue }
+    set value [lindex [figures $log trip_error_db] 0]
+    if {$value eq ""} { fail "$log prints no trip error" }
+    lappend rows "$sample $value"
+}
+if {[llength $rows] == 0} { fail "no trip samples at slow_cold" }
+set errors [lsort -integer -index 0 $rows]
+set data [file join $plots trip.dat]
+write_text $data [join $errors \n]\n
 gnuplot "$terminal
 set output '[file join $root doc trip_samples.png]'
 set xlabel 'mismatch sample'

@@ -468,8 +468,9 @@ schematics) made while building this change.
      - ``switch_junction_forward`` (0.73 V against 0.3 V) has had no attempt, and
        ``array_device_voltage`` reads an on gate at the rail.
      - own rows missed
-     - Both stay listed with their figures. Three attempts on the switch junctions are due once the
-       specification's parts have landed.
+     - Both stay listed with their figures. Three attempts on the switch junctions (a higher hub,
+       halved body resistors, 180 ohm body resistors) gave 0.73 to 0.75 V: the off pair's drain and
+       middle nodes swing below the grounded p-well, which only another array topology avoids.
      - ``switch_junction_forward``, ``array_device_voltage``
    * - 7
      - A trigger pulse shorter than a period during a search forces the code to 0 and ties det to

@@ -25,49 +25,59 @@ and III.
 
 ## Results
 
-The extracted figures come from the clean-clone run of `.ci/run` on commit 4d2ac04 (2026-12-21),
-with the stage and the array simulated from their drawn layouts (Magic's extraction, capacitance
-only, fingers merged) and the other blocks as schematics with junction areas, the kit's well diodes
-and estimated wire loads. The schematic figures come from the clean-clone run of 8b8d8b7, before the
-blocks were drawn, the array retuned and the detector's reset changed. Each figure is the worst of
-its row over its corners and supplies. Every missed or unmeasured row is listed with its reason in
-`signoff/pending`.
+The figures come from the clean-clone run of `.ci/run` on commit 2eec993 (2026-12-21), with the stage
+and the array simulated from their drawn layouts (Magic's extraction, capacitance only, fingers
+merged) and the other blocks as schematics with junction areas, the kit's well diodes and estimated
+wire loads. The sign-off tool labels these rows "on the schematic", and each run folder's
+cells.spice shows the extracted stage and array. Each figure is the worst of its row over its
+corners and supplies. The model rows come from the envelope model fitted to that extracted core at
+each corner, and the logic and flow rows from the RTL and the OpenROAD flow. The whole table, as
+the tool printed it, is in the datasheet (doc/datasheet.md). Every missed row is listed with its
+reason in `signoff/pending`.
 
-| Row | Limit | Schematic (8b8d8b7) | Extracted core (4d2ac04) | Status |
-|---|---|---|---|---|
-| locked power at 2.3 V, tt | 11.5 to 12.5 dBm | 12.06 dBm | 11.86 dBm | met |
-| locked power at 2.0, 2.3, 2.6 V | 11 to 13 dBm | 11.64 to 12.87 dBm | 11.44 to 12.39 dBm | met |
-| lock time | at most 9 clocks | 8.67 clocks | 8.64 clocks (fast_cold, 2.0 V) | met |
-| locks, holds, relocks at tt, 2.3 V | 1 | 1 | 1 | met |
-| locks, holds, relocks, every corner | 1 | 1 | 0 at slow_cold, 2.3 V | missed |
-| locked code minus the first code at 11.95 dBm | at most 0 | not measured | 0 | met |
-| drain efficiency at 2.3 V, tt | at least 25 % | 46.7 % | 49.8 % | met |
-| supply power, both rails, 2.3 V, tt | at most 100 mW | 39.0 mW | 36.0 mW | met |
-| drain efficiency, every corner (stretch) | at least 30 % | 40.9 % | 43.3 % (slow_hot, 2.6 V) | met |
-| idle with rf_en low | 1 | 1 | 1 | met |
-| cascode drain peak at 2.6 V | at most 10.5 V | 9.88 V | 9.95 V (fast_cold) | met |
-| second and third harmonic at the port | at most -30 dBc | -37.1 and -41.3 dBc | -37.4 and -41.4 dBc | met |
-| largest step between codes | at most 0.75 dB | 0.64 dB | 0.54 dB (slow_cold, 2.0 V) | met |
-| smallest step between codes | at least 0 dB | 0.08 dB | 0.06 dB (slow_hot, 2.6 V) | met |
-| step into the locking code at 2.3 V | at most 0.6 dB | 0.63 dB | 0.54 dB (slow_cold) | met |
-| code 7 at slow_hot, 2.0 V | at least 11.95 dBm | 12.05 dBm | 12.07 dBm | met |
-| code 0 at fast_cold, 2.6 V | at most 11.65 dBm | 11.28 dBm | 11.60 dBm | met |
-| overshoot across the 3 to 4 carry | at most 0.1 dB | 0.090 dB | 0.008 dB | met |
-| settling after a code edge | at most 14 ns | 9.3 ns | 12.3 ns (slow_cold, 2.0 V) | met |
-| array device voltage | at most 1.8 V | 1.89 V | 1.89 V (an on gate at the rail, fast_cold) | missed |
-| array junction voltage | at most 1.8 V | not measured | 1.22 V (slow_hot, 2.6 V) | met |
-| off array switch voltage | at most 1.2 V | 1.41 V | 1.19 V (slow_cold, 2.6 V) | met |
-| forward bias of the switches' own junctions | at most 0.3 V | not measured | 0.73 V (slow_cold, 2.6 V) | missed |
-| array well junction voltage | -1.8 to 0 V | -0.05 V | -0.13 V (slow_hot, 2.6 V) | met |
-| trip shift, no mismatch | -0.3 to 0.3 dB | -0.16 to +0.19 dB | -0.13 to +0.21 dB | met |
-| trip shift at tt and at slow_cold | -0.1 to 0.1 dB | -0.04 and -0.06 dB | -0.003 and +0.07 dB | met |
-| trip yield at slow_cold, 30 samples | at least 0.96 | 1 | 1 | met |
-| comparator latch delay | at most 2 ns | 0.43 ns | 0.42 ns | met |
-| comparator kick on det minus rep | at most 0.05 dB | 0.00007 dB | 0.00004 dB | met |
-| comparator gate node beyond a rail | at most 0.3 V | 0.18 V | 0.16 V | met |
-| operating point within the rails (lock, codes, trip, kick) | 1 | 1 | 1 | met |
+| Row | Limit | Figure (2eec993) | Status |
+|---|---|---|---|
+| locked power at 2.3 V, tt | 11.5 to 12.5 dBm | 11.86 dBm | met |
+| locked power at 2.0, 2.3, 2.6 V | 11 to 13 dBm | 11.62 to 12.39 dBm | met |
+| lock time | at most 9 clocks | 8.80 clocks (slow_cold, 2.0 V) | met |
+| locks, holds, relocks at tt, 2.3 V | 1 | 1 | met |
+| locks, holds, relocks, every corner | 1 | 1 | met |
+| codes locked late (late_codes) | at most 0 | 0 | met |
+| codes locked early (early_codes) | at most 0 | 0 | met |
+| drain efficiency at 2.3 V, tt | at least 25 % | 49.4 % | met |
+| supply power, both rails, 2.3 V, tt | at most 100 mW | 36.3 mW | met |
+| drain efficiency, every corner (stretch) | at least 30 % | 43.2 % (slow_hot, 2.6 V) | met |
+| idle with rf_en low | 1 | 1 | met |
+| cascode drain peak at 2.6 V | at most 10.5 V | 9.96 V (fast_cold) | met |
+| trip yield at slow_cold, 30 samples | at least 0.96 | 1 | met |
+| model against transistors, locked power at tt | at most 0.5 dB | 0.34 dB (model) | met |
+| burst replay, worst locked power against 12 dBm | at most 1 dB | 0.46 dB (model, slow_cold) | met |
+| logic bench failures | 0 | 0 | met |
+| unknown outputs after reset | 0 | 0 | met |
+| flow routing and antenna violations | 0 | 0 | met |
+| flow setup and hold slack, slow and fast | at least 0 ns | 0.028 and 0.202 ns | met |
+| flow derate | at least 5 % | 5 % | met |
+| second and third harmonic at the port | at most -30 dBc | -37.2 and -41.5 dBc | met |
+| largest and smallest step between codes | 0 to 0.75 dB | 0.06 to 0.55 dB | met |
+| step into the locking code at 2.3 V | at most 0.6 dB | 0.53 dB (slow_cold) | met |
+| code 7 at slow_hot, 2.0 V | at least 11.95 dBm | 12.07 dBm | met |
+| code 0 at fast_cold, 2.6 V | at most 11.65 dBm | 11.60 dBm | met |
+| overshoot across the 3 to 4 carry | at most 0.1 dB | 0.0002 dB | met |
+| settling from the logic's edge, every step | at most 14 ns | 13.9 ns (slow_hot, 2.6 V) | met |
+| array device voltage | at most 1.8 V | 1.89 V (an on gate at the rail, fast_cold) | missed |
+| array junction voltage | at most 1.8 V | 1.22 V (slow_hot, 2.6 V) | met |
+| off array switch voltage | at most 1.2 V | 1.19 V (slow_cold, 2.6 V) | met |
+| forward bias of the switches' own junctions | at most 0.3 V | 0.75 V (slow_cold, 2.6 V) | missed |
+| array well junction voltage | -1.8 to 0 V | -0.13 V (slow_cold, 2.6 V) | met |
+| trip shift, no mismatch | -0.3 to 0.3 dB | -0.13 to +0.21 dB | met |
+| trip shift at tt and at slow_cold | -0.1 to 0.1 dB | -0.003 and +0.07 dB | met |
+| comparator latch delay | at most 2 ns | 0.42 ns | met |
+| comparator kick on det minus rep | at most 0.05 dB | 0.00004 dB | met |
+| comparator gate node beyond a rail | at most 0.3 V | 0.16 V | met |
+| operating point within the rails (lock, codes, trip, kick) | 1 | 1 | met |
 
-The drawn blocks are signed off alone in the same run:
+The drawn blocks are signed off alone in the same run, and both also gave SIGNOFF PASS with
+`--release` on commit 7b90c17:
 
 | Block | Row | Limit | Figure | DRC, LVS | Area |
 |---|---|---|---|---|---|
@@ -75,24 +85,18 @@ The drawn blocks are signed off alone in the same run:
 | tuning_array | series resistance at 915 MHz, every code | at most 1.48 ohm | 1.32 ohm (fast_cold, code 0) | clean, match | 60609 um^2 |
 
 The stage's 9 ohm spends the stage's 3 mW loss budget in conduction at 2.3 V, and the array's 1.48
-ohm is half of the 2 mW budget of the secondary and the array in the 25 ohm loop. The planted
-layout fault (the cascode gate bus without its via to the decoupling MIMs) is caught by LVS.
+ohm is half of the 2 mW budget of the secondary and the array in the 25 ohm loop. All four planted
+faults were caught in the same run: LVS caught the stage's layout fault, trip_shift_typical the
+replica follower, the burst row the reference ladder (2.17 dB at tt) and logic_bench the counter.
 
-The run took 50 minutes of wall time on 8 cores, against the 30 minute aim. By the start and end
-times of its runs, `signoff run` spent about 243 CPU minutes on the whole circuit: 180 in the twelve
-lock runs (the three at slow_hot took 20, 25 and 36 minutes, the others 9 to 13), 41 in the 34 trip
-runs, 15 in the twelve codes runs and 8 in the four kick runs. The schematic run of 8b8d8b7 had spent about 174 CPU minutes in 23 minutes.
-
-With ngspice's default tolerances (`make tolerances`, the lock bench's tt, 2.3 V deck on commit
-8d70b14, drawn core, before the array's last retune and the detector's new reset) the locked power
-moved by at most 0.003 dB, but the drain efficiency read 52.0 % against 49.8 to 50.0 % and the supply
-power 36.7 against 38.1 mW. The project's looser tolerances therefore read the efficiency about 2
-points low.
-
-The schematic of the drawn blocks is now tuned for its layout. Simulated alone, without the 0.35 pF
-that the stage's drawing adds on the drain and the 0.3 pF that the array's adds on its cold node, it
-gives more power and a higher drain peak (11.49 V at fast_cold and 2.6 V in a `signoff sim --schematic`
-codes run), so only the extracted figures above describe the design.
+The run took 21.5 minutes of wall time on 8 cores. By the start and end times of its runs,
+`signoff run` on the whole circuit spent about 116 minutes in the rows (lock 71 in twelve runs of
+7 to 13 minutes, trip 21 in 34 runs, codes 11, model 9, kick 3, flow 1.4) and about 10 more in the
+faults, against 243 for the run of 4d2ac04. The lock runs got cheaper with the capture, whose
+detector no longer has a one-shot. The slow_hot runs no longer stand out, although a 200 ns slice
+of the lock deck still takes about 1.6 times the Newton iterations at slow_hot that it takes at tt,
+all of it in the kit's p-well to deep n-well diodes at 70 C (design failures, "Capture and code
+lines").
 
 The crossings of the specification's ranges were run once outside CI (`make crossings`). Their
 figures and findings are in the Crossings notes in doc/.

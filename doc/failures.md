@@ -137,3 +137,23 @@ corners. The slow_cold run with the later end stopped at 802.5 ns with a time st
 rf_in source, after the restart's first strobe and before its relock, and the two runs with the
 earlier end stopped after 1029 ns on the added B source, in the idle window. These stops are in the
 scratch copies' ideal delay and logic, which the product does not have, and were not chased.
+
+## Forward bias of the array switches' own junctions
+
+switch_junction_forward reads 0.75 V at slow_cold and 2.6 V against 0.3 V (clean-clone run of
+2eec993). Three attempts were made on the extracted array, each by editing the drawn array's
+extraction and schematic alike in a scratch copy of commit f52ad3b and running the codes bench at
+slow_cold and 2.6 V:
+
+| Attempt | Change | switch_junction_forward | Other effect |
+|---|---|---|---|
+| 1 | off switches' drain and middle hub raised from 0.31 V to about 0.6 V (hub resistors 1.2 kohm and about 6 kohm) | 0.73 V | an off switch held 1.36 V, against 1.2 V |
+| 2 | body resistors halved, 3.8 kohm to about 1.9 kohm | 0.75 V | none seen |
+| 3 | body resistors cut to about 180 ohm | 0.74 V | array junction voltage up from 1.13 to 1.56 V, an off switch at 1.21 V |
+
+None moved the figure by more than 0.02 V. The forward bias therefore does not come from the p-well's
+swing, which the body resistor sets, nor from the hub's DC level, which the junction's own
+rectification overrides through the 50 kohm bias resistors. It comes from the off pair's drain and
+middle nodes, which the bit MIM couples to the cold node, swinging below the grounded p-well by
+their RF amplitude on each trough. Holding them off the junction needs a p-well that follows those
+nodes or a bias below vss, which is another array topology. The row stays listed with its figure.

@@ -98,6 +98,19 @@ of the lock deck still takes about 1.6 times the Newton iterations at slow_hot t
 all of it in the kit's p-well to deep n-well diodes at 70 C (design failures, "Capture and code
 lines").
 
+The time step and tolerances were checked on the lock bench's tt, 2.3 V deck of commit 362bc07, the
+design of this run (`make tolerances` on a `signoff sim` run). At the project's settings it read
+11.863 dBm, 49.36 % drain efficiency and 36.25 mW. At ngspice's default tolerances it read 11.864
+dBm, 51.62 % and 34.92 mW, and at half the time step (12.5 ps) with the project's tolerances 11.858
+dBm, 51.40 % and 35.02 mW. The two refined runs agree within 0.23 points of efficiency and 0.1 mW,
+so the converged figures at tt are about 51.5 % and 35 mW. The project's settings read the
+efficiency about 2 points low and the supply power about 1.3 mW high, which errs on the safe side of
+both rows, and the locked power moves by 0.005 dB at most.
+
+The schematic of the drawn blocks is tuned for its layout. Simulated alone, without the 0.35 pF
+that the stage's drawing adds on the drain and the 0.3 pF that the array's adds on its cold node, it
+gives more power and a higher drain peak, so only the extracted figures above describe the design.
+
 The crossings of the specification's ranges were run once outside CI (`make crossings`). Their
 figures and findings are in the Crossings notes in doc/.
 
@@ -249,6 +262,6 @@ make test      # the project's own tests, then signoff run on each configuration
 `make trip` and `make kick` run the other benches at one corner (`CORNER=slow_cold`, for
 example). `make crossings` runs the codes and kick benches at the crossings of the specification's
 ranges, and `make tolerances` reruns the lock bench's tt, 2.3 V deck at ngspice's default
-tolerances, both outside CI. `make pictures` renders doc/class_e_stage.png and doc/tuning_array.png
+tolerances and at half the time step, both outside CI. `make pictures` renders doc/class_e_stage.png and doc/tuning_array.png
 with KLayout's Python module.
 What is not met or not built yet is listed, with its reason, in `signoff/pending`.

@@ -161,6 +161,13 @@ to 2.0 V with a trigger every 3 us (`make burst` on commit 8bc3492). The model i
 extracted core at the same corner. At 2.3 V the transistors locked at 11.86 dBm and the model at
 12.19 dBm, one code higher (the model bench at tt).
 
+The efficiency and supply power in the table come from the project's time step (25 ps) and
+tolerances. On the lock bench's tt, 2.3 V deck of the same design, ngspice's default tolerances read
+51.62 % and 34.92 mW, and half the time step read 51.40 % and 35.02 mW, against 49.36 % and
+36.25 mW at the project's settings (`make tolerances`, commit 362bc07). The converged figures at tt
+are therefore about 51.5 % and 35 mW, and the table's figures are about 2 points and 1.3 mW on the
+safe side.
+
 ![Drain efficiency against vstore](efficiency.png)
 
 Drain efficiency, locked, at each corner and supply, from the lock bench, extracted core.

@@ -99,7 +99,7 @@ all of it in the kit's p-well to deep n-well diodes at 70 C (design failures, "C
 lines").
 
 The time step and tolerances were checked on the lock bench's tt, 2.3 V deck of commit 362bc07, the
-design of this run (`make tolerances` on a `signoff sim` run). At the project's settings it read
+design of this run (benches/tolerances.tcl, as `make tolerances` calls it, on a `signoff sim` lock run). At the project's settings it read
 11.863 dBm, 49.36 % drain efficiency and 36.25 mW. At ngspice's default tolerances it read 11.864
 dBm, 51.62 % and 34.92 mW, and at half the time step (12.5 ps) with the project's tolerances 11.858
 dBm, 51.40 % and 35.02 mW. The two refined runs agree within 0.23 points of efficiency and 0.1 mW,

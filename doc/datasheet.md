@@ -164,7 +164,7 @@ extracted core at the same corner. At 2.3 V the transistors locked at 11.86 dBm 
 The efficiency and supply power in the table come from the project's time step (25 ps) and
 tolerances. On the lock bench's tt, 2.3 V deck of the same design, ngspice's default tolerances read
 51.62 % and 34.92 mW, and half the time step read 51.40 % and 35.02 mW, against 49.36 % and
-36.25 mW at the project's settings (`make tolerances`, commit 362bc07). The converged figures at tt
+36.25 mW at the project's settings (benches/tolerances.tcl on a `signoff sim` lock run of commit 362bc07). The converged figures at tt
 are therefore about 51.5 % and 35 mW, and the table's figures are about 2 points and 1.3 mW on the
 safe side.
 

@@ -92,15 +92,15 @@ replica follower, the burst row the reference ladder (2.17 dB at tt) and logic_b
 The run took 21.5 minutes of wall time on 8 cores. By the start and end times of its runs,
 `signoff run` on the whole circuit spent about 116 minutes in the rows (lock 71 in twelve runs of
 7 to 13 minutes, trip 21 in 34 runs, codes 11, model 9, kick 3, flow 1.4) and about 10 more in the
-faults, against 243 for the run of 4d2ac04. The lock runs got cheaper with the capture, whose
-detector no longer has a one-shot. The slow_hot runs no longer stand out, although a 200 ns slice
-of the lock deck still takes about 1.6 times the Newton iterations at slow_hot that it takes at tt,
-all of it in the kit's p-well to deep n-well diodes at 70 C (design failures, "Capture and code
-lines").
+faults, against 243 for the run of 4d2ac04, whose lock runs took 9 to 36 minutes each. We did not
+isolate what made them cheaper. Early in this work, 200 ns slices of the lock deck at slow_hot took
+about 1.6 times the Newton iterations that they took at tt, and removing the kit's p-well to deep
+n-well diodes removed the difference (design failures, "Capture and code lines"). In this run the
+slow_hot lock runs took 6.6 to 12.5 minutes, no more than the other corners.
 
 The time step and tolerances were checked on the lock bench's tt, 2.3 V deck of commit 362bc07, the
-design of this run (benches/tolerances.tcl, as `make tolerances` calls it, on a `signoff sim` lock run). At the project's settings it read
-11.863 dBm, 49.36 % drain efficiency and 36.25 mW. At ngspice's default tolerances it read 11.864
+design of this run (benches/tolerances.tcl, as `make tolerances` calls it, on a `signoff sim` lock
+run). At the project's settings it read 11.863 dBm, 49.36 % drain efficiency and 36.25 mW. At ngspice's default tolerances it read 11.864
 dBm, 51.62 % and 34.92 mW, and at half the time step (12.5 ps) with the project's tolerances 11.858
 dBm, 51.40 % and 35.02 mW. The two refined runs agree within 0.23 points of efficiency and 0.1 mW,
 so the converged figures at tt are about 51.5 % and 35 mW. The project's settings read the

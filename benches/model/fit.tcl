@@ -21,31 +21,40 @@ if {$argc != 1} {
 set folder [lindex $argv 0]
 
 # RUN DATA
-set columns {time ant istore hold hold_rep det rep clear code0 code1 code2}
-if {[catch {open [file join $folder fit.dat]} channel]} {
-    fail "no fit.dat in $folder"
-}
-gets $channel
-foreach name $columns {
-    set $name {}
-}
-while {[gets $channel line] >= 0} {
-    set fields [regexp -all -inline {\S+} $line]
-    if {[llength $fields] != [llength $columns]} {
-        continue
+# Reads a table whose first line is its header into one global list a column, skipping lines of
+# another width, and fails on a missing file, a value that is not a number or fewer than 1000 rows.
+proc read_table {name columns} {
+    global folder
+    if {[catch {open [file join $folder $name]} channel]} {
+        fail "no $name in $folder"
     }
-    foreach name $columns value $fields {
-        if {[catch {expr {$value + 0.0}}]} {
-            fail "fit.dat holds $value, which is not a number"
+    gets $channel
+    foreach column $columns {
+        upvar #0 $column values
+        set values {}
+    }
+    while {[gets $channel line] >= 0} {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $columns]} {
+            continue
         }
-        lappend $name $value
+        foreach column $columns value $fields {
+            if {[catch {expr {$value + 0.0}}]} {
+                fail "$name holds $value, which is not a number"
+            }
+            upvar #0 $column values
+            lappend values $value
+        }
+    }
+    close $channel
+    upvar #0 [lindex $columns 0] first
+    if {[llength $first] < 1000} {
+        fail "$name holds only [llength $first] points"
     }
 }
-close $channel
+
+read_table fit.dat {time ant istore hold hold_rep det rep clear code0 code1 code2}
 set count [llength $time]
-if {$count < 1000} {
-    fail "fit.dat holds only $count points"
-}
 set step [expr {([lindex $time end] - [lindex $time 0])/($count - 1)}]
 set start_time [lindex $time 0]
 
@@ -167,26 +176,7 @@ close $channel
 # The replay runs the logic without its cells, so the delays from clk to the counter's clock, and
 # from the counter's clock or the trigger to the code lines and clear, come from timing.dat, where
 # the product's logic card drives the array. Each is the median over the run's edges.
-set logic_columns {logic_time logic_clk counter_clk logic_trigger logic_code0 logic_code1 logic_code2 logic_clear}
-if {[catch {open [file join $folder timing.dat]} channel]} {
-    fail "no timing.dat in $folder"
-}
-gets $channel
-foreach name $logic_columns {
-    set $name {}
-}
-while {[gets $channel line] >= 0} {
-    set fields [regexp -all -inline {\S+} $line]
-    if {[llength $fields] == [llength $logic_columns]} {
-        foreach name $logic_columns value $fields {
-            lappend $name $value
-        }
-    }
-}
-close $channel
-if {[llength $logic_time] < 1000} {
-    fail "timing.dat holds only [llength $logic_time] points"
-}
+read_table timing.dat {logic_time logic_clk counter_clk logic_trigger logic_code0 logic_code1 logic_code2 logic_clear}
 set counter_delay [median [delays logic_clk counter_clk 1 10e-9] "counter clock edge"]
 set on {}
 set off {}

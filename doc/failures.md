@@ -112,7 +112,7 @@ fix, and from scratch decks outside the repository that the entries name.
 - **The lock bench lost its store current with the droop servo.** The store became a B source, so `i(vstore)` no longer existed and every row of the run read nothing. Fix: a 0 V source named Vstore in series carries the current.
 - **A code-line driver too weak for bit 2.** Once the codes bench drove its lines through the product's cells and timed settling from the logic's edge, the carry into code 4 at slow_cold and 2.0 V settled 18.6 ns after the edge, and 5 of 21 steps missed 14 ns. The and2_4 took bit 2's line, with its 1 pF decoupling MIM and gate resistors, 10.8 ns to half rail (a scratch copy of that codes deck). A buf_16 after the and2_4 brought it to 1.4 ns and the settling to 11.7 ns, but the lock bench then ran about four times slower (a 130 ns slice of the tt deck took over 5 minutes against 58 s without it, and 71 s with a buf_8), for a reason we did not find. Fix: a buf_8 after each and2_4, 4.4 ns to half rail, and the codes bench at slow_cold read at most 12.8 ns.
 - **Newton overflowed in a gate resistor at the operating point.** With the buf_8 drivers the codes bench at slow_cold and 2.3 V printed "out of range for ^" in a res_xhigh_po body expression on code1's gate resistor before gmin stepping found the point, and the error voided the run. Fix: the code lines start the operating point at 0, their level at rest and after reset, in the codes bench and in the top level.
-- **The logic's own delay moved a lock one code up at slow_cold.** The co-simulation gave the logic 10 ps, while the flow gives 2.29 ns from the clock port to the code outputs at its slow corner. A scratch copy of the lock deck at slow_cold and 2.3 V with 2.3 ns locked the second search at code 2 (12.42 dBm) instead of code 1 (11.95 dBm). Every row still held, but the code had settled too late for its own strobe. Fix: the co-simulation takes 2.3 ns at every corner, the flow bounds the code outputs by it, and the counter's clock delay is six buffers instead of eight.
+- **The logic's own delay moved a lock one code up at slow_cold.** The co-simulation gave the logic 10 ps, while the flow gives 2.29 ns from the clock port to the code outputs at its slow corner. A scratch copy of the lock deck at slow_cold and 2.3 V with 2.3 ns locked the second search at code 2 (12.42 dBm) instead of code 1 (11.95 dBm). Every row still held, but the code had settled too late for its own strobe. Fix: the co-simulation takes 2.3 ns at every corner, the flow bounds the code outputs by it, and the counter's clock delay is six buffers instead of eight. With these and the buf_8 line drivers the second search at slow_cold and 2.3 V locked code 1 again (11.94 dBm, `signoff sim` on 362bc07, and the clean-clone run of 2eec993).
 - **The slow_hot lock runs took twice as long as tt's.** 200 ns slices of the lock deck at 2.3 V (scratch copies, outside the project) took 66,800 Newton iterations at slow_hot against 40,700 at tt for about the same 11,000 time points. At ss and 27 C the slice took 41,700, without the three p-well to deep n-well diodes of array_wells 37,600, without the deep n-well to substrate diodes 70,300, and with abstol at 1e-9 66,000. The kit's pw2dn diode at 70 C therefore costs the extra iterations. Not fixed: the diodes are the kit's devices and carry the well junction rows, and no setting that would cut their iterations was found.
 
 The capture's margin was read in named scratch runs outside CI, copies of the lock deck at 2.3 V on

@@ -82,6 +82,44 @@ set key outside right
 set grid
 plot for \[code=0:7\] '$data' using 1:(column(code+2)) with linespoints title sprintf('code %d', code)"
 
+# LOCKED POWER OVER THE BURST
+# The model's locks after each trigger of its tt replay, against vstore at the trigger, beside the
+# transistors' locks of the lock bench at tt (the second search, at the run's supply).
+set model_log [file join $run spec model tt command.log]
+set rows {}
+set reading 0
+foreach line [split [read_text $model_log] \n] {
+    if {[string match "Burst replay on the envelope model*" $line]} {
+        set reading 1
+        continue
+    }
+    if {$reading && [regexp {^\s+([0-9.]+)\s+([0-9.]+)\s+([0-9.]+)\s+([0-9]+)\s+([-0-9.]+)\s*$} $line -> - vstore - code dbm]} {
+        lappend rows "$vstore $dbm $code"
+    } elseif {$reading && [llength $rows] > 0} {
+        break
+    }
+}
+if {[llength $rows] < 5} { fail "no burst table in $model_log" }
+set model_data [file join $plots burst_model.dat]
+write_text $model_data [join $rows \n]\n
+set rows {}
+foreach {name log} [runs lock] {
+    if {![regexp {^tt_vdd_([0-9.]+)$} $name -> vdd]} { continue }
+    set power [figures $log pout_dbm]
+    if {[llength $power] != 1} { fail "$log prints no locked power" }
+    lappend rows "$vdd $power"
+}
+set transistor_data [file join $plots burst_transistors.dat]
+write_text $transistor_data [join $rows \n]\n
+gnuplot "$terminal
+set output '[file join $root doc burst_locks.png]'
+set xlabel 'vstore at the trigger (V)'
+set ylabel 'locked port power (dBm)'
+set xrange \[2.65:1.95\]
+set yrange \[10.5:13.5\]
+set grid
+plot '$model_data' using 1:2 with linespoints pt 7 title 'envelope model, burst replay', '$transistor_data' using 1:2 with points pt 5 ps 1.5 title 'transistors, lock bench', 12 with lines dt 2 title '12 dBm'"
+
 # DRAIN EFFICIENCY AGAINST SUPPLY
 set script "$terminal
 set output '[file join $root doc efficiency.png]'
@@ -160,4 +198,4 @@ set xrange \[50:55\]
 set grid
 plot '[file join $scratch drain.dat]' using (\$1*1e9):2 with lines title 'cascode drain', '' using (\$3*1e9):4 with lines title 'port (50 ohm)'"
 
-puts "datasheet: table, port_power.png, efficiency.png and trip_samples.png ([llength $errors] trip samples) and drain_wave.png from $run"
+puts "datasheet: table, port_power.png, burst_locks.png, efficiency.png and trip_samples.png ([llength $errors] trip samples) and drain_wave.png from $run"

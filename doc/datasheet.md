@@ -168,6 +168,12 @@ tolerances. On the lock bench's tt, 2.3 V deck of the same design, ngspice's def
 are therefore about 51.5 % and 35 mW, and the table's figures are about 2 points and 1.3 mW on the
 safe side.
 
+![Locked power over the burst, model and transistors](burst_locks.png)
+
+Locked power after each trigger of the same replay against vstore at the trigger (envelope model,
+tt), with the transistors' locked power from the lock bench at tt and 2.0, 2.3 and 2.6 V (extracted
+core), both from the clean-clone run of `.ci/run` on commit 2eec993.
+
 ![Drain efficiency against vstore](efficiency.png)
 
 Drain efficiency, locked, at each corner and supply, from the lock bench, extracted core.

@@ -161,18 +161,18 @@ to 2.0 V with a trigger every 3 us (`make burst` on commit 8bc3492). The model i
 extracted core at the same corner. At 2.3 V the transistors locked at 11.86 dBm and the model at
 12.19 dBm, one code higher (the model bench at tt).
 
+![Locked power over the burst, model and transistors](burst_locks.png)
+
+Locked power after each trigger of the same replay against vstore at the trigger (envelope model,
+tt), with the transistors' locked power from the lock bench at tt and 2.0, 2.3 and 2.6 V (extracted
+core), both from the clean-clone run of `.ci/run` on commit 2eec993.
+
 The efficiency and supply power in the table come from the project's time step (25 ps) and
 tolerances. On the lock bench's tt, 2.3 V deck of the same design, ngspice's default tolerances read
 51.62 % and 34.92 mW, and half the time step read 51.40 % and 35.02 mW, against 49.36 % and
 36.25 mW at the project's settings (benches/tolerances.tcl on a `signoff sim` lock run of commit 362bc07). The converged figures at tt
 are therefore about 51.5 % and 35 mW, and the table's figures are about 2 points and 1.3 mW on the
 safe side.
-
-![Locked power over the burst, model and transistors](burst_locks.png)
-
-Locked power after each trigger of the same replay against vstore at the trigger (envelope model,
-tt), with the transistors' locked power from the lock bench at tt and 2.0, 2.3 and 2.6 V (extracted
-core), both from the clean-clone run of `.ci/run` on commit 2eec993.
 
 ![Drain efficiency against vstore](efficiency.png)
 

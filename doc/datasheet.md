@@ -157,7 +157,7 @@ core. From the clean-clone run of `.ci/run` on commit 2eec993.
 ![Locked power over a replayed burst](burst.png)
 
 Locked power and code over a burst replayed on the envelope model at tt, vstore falling from 2.6 V
-to 2.0 V with a trigger every 3 us (`make burst` on commit 8bc3492). The model is fitted to the
+to 2.0 V with a trigger every 3 us (`make burst` at tt on commit 02e9071). The model is fitted to the
 extracted core at the same corner. At 2.3 V the transistors locked at 11.86 dBm and the model at
 12.19 dBm, one code higher (the model bench at tt).
 

@@ -246,14 +246,19 @@ module power_control_tb;
         check(clear_rises - rises == 1, $sformatf("%0d searches for one trigger", clear_rises - rises));
     endtask
 
-    // A search that is restarted by a second trigger after the given number of counter edges.
-    task automatic restarted_search(input int after_edges);
-        unreachable_plant();
+    // A one-period trigger launched on a falling edge, then the given number of counter edges.
+    task automatic trigger_then_wait(input int after_edges);
         @(negedge clk);
         trigger <= 1'b1;
         @(negedge clk);
         trigger <= 1'b0;
         repeat (after_edges) @(posedge counter_clk);
+    endtask
+
+    // A search that is restarted by a second trigger after the given number of counter edges.
+    task automatic restarted_search(input int after_edges);
+        unreachable_plant();
+        trigger_then_wait(after_edges);
         #0.1;
         check(search === 1'b1 && code === after_edges[2:0], "search under way before the restart");
         new_plant();
@@ -268,11 +273,7 @@ module power_control_tb;
             run_search(1, 1);
         end else begin
             unreachable_plant();
-            @(negedge clk);
-            trigger <= 1'b1;
-            @(negedge clk);
-            trigger <= 1'b0;
-            repeat (after_edges) @(posedge counter_clk);
+            trigger_then_wait(after_edges);
         end
         enable_drops++;
 
@@ -298,11 +299,7 @@ module power_control_tb;
     // rst_n falls during a search and clears the outputs at once.
     task automatic reset_during_search(input int after_edges);
         unreachable_plant();
-        @(negedge clk);
-        trigger <= 1'b1;
-        @(negedge clk);
-        trigger <= 1'b0;
-        repeat (after_edges) @(posedge counter_clk);
+        trigger_then_wait(after_edges);
         resets++;
 
         async_slot();

@@ -446,7 +446,8 @@ schematics) made while building this change.
      - The co-simulated logic had 10 ps of delay, while the flow gives 0.57 ns of clock tree,
        0.82 to 0.90 ns from clock to output and 2.29 ns from the clock port to the code outputs at
        its slow corner. With that delay at slow_cold, 2.3 V and the eight-buffer clock, the second
-       search locked code 2 at 12.42 dBm instead of code 1 at 11.95 dBm.
+       search locked code 2 at 12.42 dBm instead of code 1 at 11.95 dBm (a scratch copy of the lock
+       deck of commit e5bc1a5, drawn core).
      - loop timing at slow_cold
      - The co-simulation delays the logic's outputs by 2.3 ns at every corner, the flow bounds the
        code outputs by that figure from the clock port, and the clock delay is six buffers instead of
@@ -456,14 +457,15 @@ schematics) made while building this change.
      - The settling row timed only upward steps from a line's half-rail crossing, with buf_8
        drivers, so it could not see the capture's downward step or the product's code-line cells.
        Driven through the product's and2_4 cells and timed from the logic's edge, the carry into
-       code 4 at slow_cold, 2.0 V settled in 18.6 ns (5 of 21 steps over 14 ns), because bit 2's
-       line, with its 1 pF decoupling MIM and gate resistors, took 10.8 ns to reach half rail.
+       code 4 at slow_cold, 2.0 V settled in 18.6 ns (5 of 21 steps over 14 ns, a `signoff sim`
+       codes run of commit 0a03c39 with its line check widened to 25 ns, drawn core), because bit 2's line, with its 1 pF decoupling MIM
+       and gate resistors, took 10.8 ns to reach half rail.
      - breaks ``settling`` and the loop's upward steps at slow_cold
      - The codes bench drives its lines through the product's cells, times every step from the
        logic's edge and adds the step from code 7 to 0. A buf_8 now follows each and2_4 in the
        product, which brings bit 2's line to half rail 4.4 ns after its gate's input.
-     - ``settling`` at every corner and supply (at most 12.8 ns at slow_cold in a `signoff sim`
-       codes run)
+     - ``settling`` at every corner and supply (13.9 ns at worst, slow_hot and 2.6 V, in the
+       clean-clone run of 2eec993, drawn core)
    * - 6
      - ``switch_junction_forward`` (0.73 V against 0.3 V) has had no attempt, and
        ``array_device_voltage`` reads an on gate at the rail.

@@ -157,3 +157,9 @@ rectification overrides through the 50 kohm bias resistors. It comes from the of
 middle nodes, which the bit MIM couples to the cold node, swinging below the grounded p-well by
 their RF amplitude on each trough. Holding them off the junction needs a p-well that follows those
 nodes or a bias below vss, which is another array topology. The row stays listed with its figure.
+
+## Envelope model
+
+- **The chain deck stopped with the logic inside it.** With the RTL co-simulated in the fit's chain deck, the transient stopped 1.5 ns into the burst with a time step too small. Fix: the fit's chain deck drives its code lines from a schedule through buf_8 cells, and a separate deck (benches/model/timing.sp) measures the logic card's delays, which the replay then takes.
+- **The hold fit compared each sample with the prediction one step later.** The fit stepped its hold equation before comparing, so a known-answer test with synthetic data read the decay rate, the follower slope and the reset resistance 13 %, 11 % and 18 % high. Fix: each sample is compared before the step. The test then read them within 3 %, 3 % and 8 %.
+- **Garbled fit data ended the script with a raw Tcl error.** A NaN in fit.dat or a timing.dat of the wrong width stopped fit.tcl without its own message, and a missing lock line in the burst log dropped that trigger from the worst-pick silently. Fix: both tables are read by one procedure that rejects non-numeric values and short tables, and the burst reader requires consecutive trigger indices.

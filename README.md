@@ -95,7 +95,9 @@ and scripts outside CI, gave the same verdicts and worst figures in 42.8 minutes
 about twice as long on the same decks (the kick runs 2.0 against 0.8 minutes), so the machine's load
 sets these times as much as the design. Between the two runs the codes bench's single values moved a
 little on unchanged decks (drain peaks by up to 0.04 V, harmonics near -60 dBc by up to 2 dB, and
-settling values inside the limit), which we did not chase. By the start and end times of the first run's runs,
+settling values inside the limit), which we did not chase. A third clean-clone run on commit
+249d3b6, after two refactors of the codes measure and the logic testbench, gave the same verdicts
+in 25.3 minutes and about 136 minutes of run time with the faults. By the start and end times of the first run's runs,
 `signoff run` on the whole circuit spent about 116 minutes in the rows (lock 71 in twelve runs of
 7 to 13 minutes, trip 21 in 34 runs, codes 11, model 9, kick 3, flow 1.4) and about 10 more in the
 faults, against 243 for the run of 4d2ac04, whose lock runs took 9 to 36 minutes each. We did not

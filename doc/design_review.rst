@@ -521,6 +521,12 @@ schematics) made while building this change.
        kick bench still reads no kick. The kick bench's ramp start was not changed.
      - ``make crossings`` (outside CI), recorded in the Crossings notes; listed as crossing-settling,
        crossing-range and crossing-kick
+   * - 13
+     - rf_in duty over 50 %, vstore-feed inductance or 2.7 V take the drain past 10.5 V at
+       fast_cold; one trigger a burst ends under 11 dBm.
+     - misleads users
+     - Datasheet and README state each.
+     - scratch 5 ps codes runs; datasheet
 
 The reviewer also worked these cases and found them sound: a capture from code 7 and from a held
 code just under the target at slow_cold, slow_hot and fast_cold (the tie to the replica is a wired

@@ -178,10 +178,10 @@ The datasheet is doc/datasheet.md.
 
 | Pin | Direction | Description |
 |---|---|---|
-| rf_in | input | 915 MHz CMOS drive, 0 to vdd18, idles low between bursts |
+| rf_in | input | 915 MHz CMOS drive, 0 to vdd18, 50 % duty at the pin, idles low between bursts |
 | rf_en | input | high during a burst; low holds the switch off, returns the code to 0 and clears locked |
 | ant | output | 50 ohm antenna port |
-| vstore | supply | storage capacitor, 2.0 to 2.6 V |
+| vstore | supply | storage capacitor, 2.0 to 2.6 V, decoupled at the macro's pin as the benches feed it (0.1 ohm, no series inductance) |
 | vdd18 | supply | chip 1.8 V rail, +/-5 % |
 | vss | ground | |
 | clk | input | 50 MHz control clock |
@@ -196,6 +196,10 @@ and rf_en must stay high until locked rises. A trigger must be high at one count
 period, launched on a falling edge). A trigger while rf_en is low is ignored, and one that is still
 high once rf_en has been synchronised is captured then.
 
+A high phase of rf_in longer than half a period raises the first drain peak of a burst above the
+cascode's 10.5 V at fast_cold and 2.6 V. So does series inductance in the vstore feed, such as a bond
+wire, which also lowers the port power of each code.
+
 ## Normal operation
 
 After rst_n the code is 0 (lowest power) and locked is low. The comparator precharges while clk is
@@ -209,9 +213,15 @@ released, and the detector 16 to 18 ns to settle before the first strobe. On eac
 the counter locks if reached is high or the code is 7, and otherwise counts up. The logic's outputs
 reach the code lines about 2.3 ns after the delayed edge at the slow corner (clock tree, clock to
 output and the output gate, from the flow). Each bit turns off at once and turns on about 0.5 ns
-later through two delay gates, so a carry never passes through a higher code, and a buf_16 drives
+later through two delay gates, so a carry never passes through a higher code, and a buf_8 drives
 each line. A trigger during a search restarts it. Code 7 is judged by the eighth strobe after the
 capture, so a lock comes about 8.8 clocks after a trigger launched on a falling edge.
+
+The code is held until the next trigger, and a held code loses about 0.37 dB for each 0.1 V that
+vstore droops, so a code locked at the trip falls under 11 dBm after about 0.17 V of droop (the
+datasheet's port-power curve, from the clean-clone run of `.ci/run` on commit 2eec993). To keep the
+locked power within 11 to 13 dBm, a trigger must come at least every 40 mV of droop, the cadence of
+the model bench's burst replay in the same run (a trigger every 3 us on a 1 uF store).
 
 The stage is a parallel-circuit class-E. A 600 um thin-oxide switch sits under a 1200 um
 thick-oxide cascode whose gate is on vdd18. The transformer's 15 nH primary is the feed. Its 6.8 nH

@@ -28,10 +28,10 @@ The stage and the tuning array are the drawn core. The transformer is a lumped m
 
 | Pin | Direction | Description |
 |---|---|---|
-| rf_in | input | 915 MHz CMOS drive, 0 to vdd18, idles low between bursts |
+| rf_in | input | 915 MHz CMOS drive, 0 to vdd18, 50 % duty at the pin, idles low between bursts |
 | rf_en | input | high during a burst; low holds the switch off, returns the code to 0 and clears locked |
 | ant | output | 50 ohm antenna port |
-| vstore | supply | storage capacitor, 2.0 to 2.6 V |
+| vstore | supply | storage capacitor, 2.0 to 2.6 V, decoupled at the macro's pin as the benches feed it (0.1 ohm, no series inductance) |
 | vdd18 | supply | chip 1.8 V rail |
 | vss | ground | |
 | clk | input | 50 MHz control clock; the comparator strobes on its rising edge |
@@ -40,6 +40,10 @@ The stage and the tuning array are the drawn core. The transformer is a lumped m
 | vref | input | target reference, 1.64 V nominal; loads the pin with about 14 kohm |
 | locked | output | the search has ended and the code is held |
 | code[2:0] | output | array code, for observation |
+
+A high phase of rf_in longer than half a period raises the first drain peak of a burst above the
+cascode's 10.5 V at fast_cold and 2.6 V. So does series inductance in the vstore feed, such as a bond
+wire, which also lowers the port power of each code.
 
 A trigger is seen as a rise between two counter edges, and only once rf_en has passed the logic's
 two-flop synchroniser. rf_en and rst_n must therefore be high for two clock periods before a
@@ -57,6 +61,11 @@ therefore has 12 to 14 ns to fall from the previous code before the search start
 by the strobe after it changes, and code 7 by the eighth strobe after the capture, so a lock comes
 at most about 8.8 clocks after a trigger. A trigger during a search restarts it.
 
+The code is held until the next trigger, and a held code loses about 0.37 dB for each 0.1 V that
+vstore droops (the port-power curve below), so a code locked at the trip falls under 11 dBm after
+about 0.17 V of droop. To keep the locked power within 11 to 13 dBm, a trigger must come at least
+every 40 mV of droop, the cadence of the burst replay below (a trigger every 3 us on a 1 uF store).
+
 ## Operating conditions
 
 | Parameter | Min | Typ | Max | Unit |
@@ -66,6 +75,8 @@ at most about 8.8 clocks after a trigger. A trigger during a search restarts it.
 | Temperature | -20 | 27 | 70 | C |
 | clk | | 50 | | MHz |
 | rf_in | | 915 | | MHz |
+| rf_in duty at the pin | | 50 | | % |
+| vstore source resistance at the pin, decoupled, no series inductance | | 0.1 | | ohm |
 | vref | | 1.64 | | V |
 | Load at ant | | 50 | | ohm |
 
@@ -73,13 +84,12 @@ at most about 8.8 clocks after a trigger. A trigger during a search restarts it.
 
 | Parameter | Limit | Basis |
 |---|---|---|
-| vstore, fast_cold | 2.7 V | the cascode drain peaks at 10.34 V at 2.7 V and 10.71 V at 2.8 V, against its 10.5 V |
+| vstore | 2.6 V | at 2.7 V the first turn-off of a burst takes the cascode drain above its 10.5 V at fast_cold |
 | vdd18 | 1.89 V | the kit's 1.8 V devices, rail +5 % |
 | Array device voltage | 1.8 V | the kit's 1.8 V devices |
 | rf_in | high only while rf_en is high | a switch held on shorts vstore through the primary |
 
-The vstore limit comes from a `signoff sim` codes run at fast_cold and 2.7 and 2.8 V on commit
-7b90c17, on the extracted core. Nothing above 2.6 V is part of the specification or of CI.
+Nothing above 2.6 V is part of the specification or of CI.
 
 ## Specification
 

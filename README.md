@@ -196,10 +196,6 @@ and rf_en must stay high until locked rises. A trigger must be high at one count
 period, launched on a falling edge). A trigger while rf_en is low is ignored, and one that is still
 high once rf_en has been synchronised is captured then.
 
-A high phase of rf_in longer than half a period raises the first drain peak of a burst above the
-cascode's 10.5 V at fast_cold and 2.6 V. So does series inductance in the vstore feed, such as a bond
-wire, which also lowers the port power of each code.
-
 ## Normal operation
 
 After rst_n the code is 0 (lowest power) and locked is low. The comparator precharges while clk is
@@ -217,11 +213,9 @@ later through two delay gates, so a carry never passes through a higher code, an
 each line. A trigger during a search restarts it. Code 7 is judged by the eighth strobe after the
 capture, so a lock comes about 8.8 clocks after a trigger launched on a falling edge.
 
-The code is held until the next trigger, and a held code loses about 0.37 dB for each 0.1 V that
-vstore droops, so a code locked at the trip falls under 11 dBm after about 0.17 V of droop (the
-datasheet's port-power curve, from the clean-clone run of `.ci/run` on commit 2eec993). To keep the
-locked power within 11 to 13 dBm, a trigger must come at least every 40 mV of droop, the cadence of
-the model bench's burst replay in the same run (a trigger every 3 us on a 1 uF store).
+The code is held until the next trigger, so a trigger must come at least every 40 mV of vstore
+droop. The datasheet gives the reasons for this, for rf_in's 50 % duty and for the decoupled vstore
+pin.
 
 The stage is a parallel-circuit class-E. A 600 um thin-oxide switch sits under a 1200 um
 thick-oxide cascode whose gate is on vdd18. The transformer's 15 nH primary is the feed. Its 6.8 nH

@@ -43,7 +43,9 @@ The stage and the tuning array are the drawn core. The transformer is a lumped m
 
 A high phase of rf_in longer than half a period raises the first drain peak of a burst above the
 cascode's 10.5 V at fast_cold and 2.6 V. So does series inductance in the vstore feed, such as a bond
-wire, which also lowers the port power of each code.
+wire, which also lowers the port power of each code. These come from scratch copies of the codes
+deck at a 5 ps step with rf_en high before rf_in, on the extracted core with the circuits and layout
+of commit 2eec993, outside CI; the codes bench's 25 ps step reads this first peak low.
 
 A trigger is seen as a rise between two counter edges, and only once rf_en has passed the logic's
 two-flop synchroniser. rf_en and rst_n must therefore be high for two clock periods before a
@@ -89,7 +91,8 @@ every 40 mV of droop, the cadence of the burst replay below (a trigger every 3 u
 | Array device voltage | 1.8 V | the kit's 1.8 V devices |
 | rf_in | high only while rf_en is high | a switch held on shorts vstore through the primary |
 
-Nothing above 2.6 V is part of the specification or of CI.
+The vstore rating rests on the same scratch runs as the notes under the pin table. Nothing above
+2.6 V is part of the specification or of CI.
 
 ## Specification
 

@@ -163,3 +163,7 @@ nodes or a bias below vss, which is another array topology. The row stays listed
 - **The chain deck stopped with the logic inside it.** With the RTL co-simulated in the fit's chain deck, the transient stopped 1.5 ns into the burst with a time step too small. Fix: the fit's chain deck drives its code lines from a schedule through buf_8 cells, and a separate deck (benches/model/timing.sp) measures the logic card's delays, which the replay then takes.
 - **The hold fit compared each sample with the prediction one step later.** The fit stepped its hold equation before comparing, so a known-answer test with synthetic data read the decay rate, the follower slope and the reset resistance 13 %, 11 % and 18 % high. Fix: each sample is compared before the step. The test then read them within 3 %, 3 % and 8 %.
 - **Garbled fit data ended the script with a raw Tcl error.** A NaN in fit.dat or a timing.dat of the wrong width stopped fit.tcl without its own message, and a missing lock line in the burst log dropped that trigger from the worst-pick silently. Fix: both tables are read by one procedure that rejects non-numeric values and short tables, and the burst reader requires consecutive trigger indices.
+
+## Ratings
+
+- **The vstore rating of 2.7 V rested on a drain peak read low.** The codes bench takes a 25 ps step and raises rf_en with rf_in's first edge, which clips the first on-phase, so it reads the first turn-off of a burst low. Scratch copies of the codes deck at fast_cold with a 5 ps step and rf_en high before rf_in put the first peak above 10.5 V at 2.7 V, and also with more than 50 % rf_in duty or series inductance in the vstore feed at 2.6 V. Fix: the rating is 2.6 V, and the datasheet asks for 50 % duty and a decoupled vstore pin. The codes bench was not changed.

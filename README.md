@@ -213,9 +213,9 @@ later through two delay gates, so a carry never passes through a higher code, an
 each line. A trigger during a search restarts it. Code 7 is judged by the eighth strobe after the
 capture, so a lock comes about 8.8 clocks after a trigger launched on a falling edge.
 
-The code is held until the next trigger, so a trigger must come at least every 40 mV of vstore
-droop. The datasheet gives the reasons for this, for rf_in's 50 % duty and for the decoupled vstore
-pin.
+The code is held until the next trigger, so a trigger must come about every 40 mV of vstore
+droop or more often. The datasheet gives the reasons for this, for rf_in's 50 % duty and for the
+decoupled vstore pin.
 
 The stage is a parallel-circuit class-E. A 600 um thin-oxide switch sits under a 1200 um
 thick-oxide cascode whose gate is on vdd18. The transformer's 15 nH primary is the feed. Its 6.8 nH

@@ -67,7 +67,7 @@ The code is held until the next trigger, and a held code loses about 0.37 dB for
 vstore droops (code 0 at tt on the extracted core, the port-power curve below), so a code locked at
 the trip falls under 11 dBm after about 0.17 V of droop. To keep the locked power within 11 to
 13 dBm, a trigger must come about every 40 mV of droop or more often. That is the cadence of the
-burst replay below on the envelope model: a trigger every 3 us on a 1 uF store, 37 to 44 mV of droop
+burst replay below on the envelope model: a trigger every 3 us on a 1 uF store, 36 to 45 mV of droop
 per trigger at tt (the model bench at tt in the clean-clone `.ci/run` of commit 3c702aa).
 
 ## Operating conditions
